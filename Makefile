@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all test pytest signoff loop loop-small testmode bench
+
+all: loop
+
+# Whole loop at typical, nominal 5 MHz codes
+loop:
+	signoff sim signoff/modulator.toml loop --corner $(CORNER)
+
+loop-small:
+	signoff sim signoff/modulator.toml loop_small --corner $(CORNER)
+
+testmode:
+	signoff sim signoff/modulator.toml ring_long --corner $(CORNER)
+
+# One bench at one corner, e.g. make bench BENCH=ota CORNER=ss_cold
+bench:
+	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIGNOFF FAIL and SIGNOFF ERROR exit non-zero and stop make
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done

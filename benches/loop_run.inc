@@ -1,0 +1,33 @@
+* Nominal 5 MHz codes: G = 49 (110001), C2 = 2 (0010), A2 = +20 (010100).
+.param code_g5=1 code_g4=1 code_g3=0 code_g2=0 code_g1=0 code_g0=1
+.param code_c3=0 code_c2=0 code_c1=1 code_c0=0
+.param code_a5=0 code_a4=1 code_a3=0 code_a2=1 code_a1=0 code_a0=0
+.param tone_hz=5.078125e6
+
+* CLEAR for the first two clocks starts the integrators from zero.
+.param test_level=0 clear_on=1n clear_off=32n kick_on=1 kick_off=2
+
+* SOLVER
+* KLU and the default reltol cut a 300-clock run about fourfold against
+* SPARSE at 1e-4; the tone and ring counts are far coarser than either.
+* chgtol is raised so that the fixed 0.13 ns step, not the charge error of
+* femtofarad nodes, sets the time points; this halves the points a clock.
+.option klu reltol=1e-3 chgtol=1e-12
+
+* RUN
+* 300 clocks at about 150 points a clock; the run ends just after the read of
+* clock 299. The last 256 clocks, 880 ns to 6000 ns, are analysed.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(clk) v(d3) v(d2) v(d1) v(d0) v(ibias) v(vdd_board) v(vrefp_src) v(vrefn_src) v(vcm_src)
++ i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vbias_meter)
+tran 0.13n 6002n 0 0.13n
+wrdata bitstream.txt v(clk) v(d3) v(d2) v(d1) v(d0)
+let supply_power = -v(vdd_board)*i(vsupply) - v(vrefp_src)*i(vrefp_source) - v(vrefn_src)*i(vrefn_source) - v(vcm_src)*i(vcm_source) + v(ibias)*i(vbias_meter)
+meas tran power_w avg supply_power from=880n to=6000n
+let power_mw = power_w*1000
+echo "power_mw = $&power_mw"
+.endc

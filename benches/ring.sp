@@ -1,0 +1,15 @@
+test-mode ring at G = 49, C2 = 2, 128-clock count
+.include benches/testmode.inc
+
+* RUN
+* The read of clock 146, the last in the window, is at 2.941 us.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(clk) v(kick) v(d2)
+tran 0.13n 2942n 0 0.13n
+wrdata ring.txt v(clk) v(kick) v(d2)
+.endc
+.end

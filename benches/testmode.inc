@@ -1,0 +1,21 @@
+.param vin_peak=0 tone_hz=5.078125e6
+.include benches/modulator_bench.inc
+
+* G = 49 (110001), C2 = 2 (0010); the a2 bank idles in test mode.
+.param code_g5=1 code_g4=1 code_g3=0 code_g2=0 code_g1=0 code_g0=1
+.param code_c3=0 code_c2=0 code_c1=1 code_c0=0
+.param code_a5=0 code_a4=1 code_a3=0 code_a2=1 code_a1=0 code_a0=0
+
+* SEQUENCE
+* Ten clocks for the common-mode loops, CLEAR over clocks 10 to 13, KICK
+* over the p2 of clock 14, then a wait of four clocks and a count over 1024.
+* Both pins change 2 ns into p1, away from every phase edge.
+.param test_level=1 clear_on=202n clear_off=282n kick_on=282n kick_off=302n
+
+* SOLVER
+* KLU and the default reltol cut a 300-clock run about fourfold against
+* SPARSE at 1e-4; the tone and ring counts are far coarser than either.
+* chgtol is raised so that the fixed 0.13 ns step, not the charge error of
+* femtofarad nodes, sets the time points; this halves the points a clock.
+.option klu reltol=1e-3 chgtol=1e-12
+

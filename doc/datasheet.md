@@ -1,0 +1,65 @@
+# bugnotchmodulator datasheet
+
+bugnotchmodulator converts a 200 kHz channel centred anywhere from 2 to 10 MHz into a five-level
+code at 50 MHz. It is a fully differential switched-capacitor bandpass sigma-delta modulator with
+one resonator. A forward-Euler and a backward-Euler integrator are closed by the binary bank g,
+so the notch of the noise transfer function sits at fs/2pi acos((2 - c2 g)/2). The input and both
+integrator outputs are summed passively at a five-level flash quantizer, and a capacitive DAC
+feeds the code back into the first integrator. The a2 feedforward weight is chosen with g so that
+the NTF is 1 - (2 - c2 g) z^-1 + z^-2 and the STF is 1.
+
+This revision is a first cut on transistors at the typical corner. The real-number model, the
+start-up calibrator and the layout of the first integrator are not built yet, so every figure
+below comes from schematic simulation, and the rows that need the model are open.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| CLK | input | 50 MHz clock; p1 while high, p2 while low |
+| INP, INN | analog input | differential input about VCM; full scale is 1.0 V differential peak |
+| VREFP, VREFN | reference | 1.4 V and 0.4 V from low-impedance buffers, decoupled on the board |
+| VCM | reference | 0.9 V common mode |
+| IBIAS | input | 10 uA into the pin |
+| G[5:0] | logic | g = G/32, 1 to 63 |
+| C2[3:0] | logic | c2 = C2/8, 1 to 15, static band code |
+| A2[5:0] | logic | a2 = A2/8 in sign and magnitude: A2[5] high is negative, A2[4:0] the magnitude |
+| TEST | logic | test mode: input and DAC bottom plates held at VCM, a2 bank idle, comparator 2 at zero |
+| KICK | logic | in test mode, drives the DAC to +0.5 FS for the p2 of that clock |
+| CLEAR | logic | shorts both integrating capacitors |
+| D[3:0] | output | thermometer code, D[k] high when y is above threshold k |
+
+D is latched at the start of p2 and holds until the next one. In the whole-loop runs at tt it
+settles within 2.4 ns of CLK falling.
+
+## Band codes
+
+| target | C2 | G | A2 | A2[5:0] |
+|---|---|---|---|---|
+| 2 MHz | 1 | 16 | +31 | 011111 |
+| 5 MHz | 2 | 49 | +20 | 010100 |
+| 10 MHz | 6 | 59 | -4 | 100100 |
+
+G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
+
+## Performance
+
+RESULTS_TABLE
+
+## Test mode
+
+With TEST high, CLEAR high for four clocks and KICK high for one, the resonator rings at
+fs/2pi acos((2 - c2 g)/2) and D[2] changes sign twice a period. The count over 1024 clocks is
+2 f0 1024/fs, 205 at the 5 MHz codes. Every top plate switches in test mode as in use, so the
+first integrator's feedback factor, and with it its settling error, is the same in both modes.
+
+RING_RESULT
+
+## Known limitations
+
+- The quantizer thresholds sit about 1.4 times high with the real summer, because the summing
+  node's common mode falls when the comparators evaluate while the ladder taps hold.
+- After the kick the test-mode ring grows by about 0.09 % a clock where it should decay slowly.
+- A 300-clock whole-loop run takes about 20 minutes on one thread at tt, four times the plan's
+  budget, because the modulator has about 900 MOSFETs.
