@@ -10,9 +10,10 @@
 * SOLVER
 * KLU and the default reltol cut a 300-clock run about fourfold against
 * SPARSE at 1e-4; the tone and ring counts are far coarser than either.
-* chgtol is raised so that the fixed 0.13 ns step, not the charge error of
-* femtofarad nodes, sets the time points; this halves the points a clock.
-.option klu reltol=1e-3 chgtol=1e-12
+* chgtol stays at its default. Raised to 1e-12 it halved the run time but
+* let the 0.13 ns step skip over the comparators' regeneration, and D[2]
+* then made wrong decisions in the ring.
+.option klu reltol=1e-3
 
 * RUN
 * 300 clocks at about 150 points a clock; the run ends just after the read of

@@ -31,7 +31,8 @@ listed in ``signoff/pending`` until it lands.
      - blocks every row
      - Every branch is wired like Cs1 and its phase sequence sets the sign. Each cell states the
        sign of its term beside the branch.
-     - ``testmode`` bench, row testmode_ring at tt, and the ``loop`` bench, row loop_typical.
+     - ``ring`` bench (test-mode ring counted over 128 clocks), row testmode_ring at tt, and the
+       ``loop`` bench, row loop_typical.
    * - R2
      - In its holding phase the first OTA sees beta of about 0.81 and a light load, which gives
        18 to 35 degrees of two-pole margin while x1 must settle for the quantizer.
@@ -125,4 +126,15 @@ listed in ``signoff/pending`` until it lands.
 Timed runs
 ----------
 
-Run times are measured on this machine with one ngspice thread a run.
+Run times were measured on this machine with one ngspice thread a run and six runs sharing its
+eight cores.
+
+- A 300-clock whole-loop run (``loop`` bench) took LOOP_SS_COLD_MIN minutes at ss_cold and
+  LOOP_TT_MIN minutes at tt, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
+  twice the plan's estimate, and needs about 300 time points a clock. The note on run time in
+  the design failures gives what was tried.
+- The 128-clock ring (``ring`` bench) took RING_MIN minutes at tt. The 1024-clock count would
+  take over two hours, so CI runs the short one and ``make testmode`` the long one.
+- CI prints the time of ``make test`` on every run. With every bench in parallel it is set by
+  the longest whole-loop run after the common-mode benches, about an hour on eight cores, which
+  is over the 30-minute aim.

@@ -56,11 +56,14 @@ Phases and the whole loop
   so the operating point is found in p1.
 - **Driver ports swapped.** The first phase generator had the driver's ports in the wrong order,
   and every phase sat at 0.25 V. The order was fixed.
-- **Run time.** A 300-clock loop run took about 45 minutes on one thread against the plan's 5.
-  The modulator has about 900 MOSFETs and 477 MIM units, twice the plan's estimate. KLU, the
-  default reltol and a larger chgtol bring the points to about 170 a clock, close to the fixed
-  0.13 ns step, and halve the run time. The rest needs fewer devices (see the design review,
-  R8).
+- **Run time.** A 300-clock loop run takes about 45 minutes on one thread against the plan's 5.
+  The modulator has about 900 MOSFETs and 477 MIM units, twice the plan's estimate, and needs
+  about 300 time points a clock at 5 Newton iterations each. KLU and the default reltol already
+  save a factor of four against SPARSE at 1e-4. Raising chgtol to 1e-12 halved the points again,
+  but the fixed 0.13 ns step then skipped over the comparators' regeneration. The test-mode ring
+  showed it: x1 rang cleanly while D[2] took wrong decisions from clock 96 on, and its bits
+  differed from a default-chgtol run from the first clocks. chgtol was put back to its default.
+  The rest of the time needs fewer devices (see the design review, R8).
 
 Open
 ----

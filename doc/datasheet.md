@@ -45,7 +45,12 @@ G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
 
 ## Performance
 
-RESULTS_TABLE
+The table of results is kept once, in the README, with the corners and the run that made each
+figure. DATASHEET_SUMMARY
+
+The block benches at tt give 1.89 mW for each OTA, 0.25 mW for the bias cell, about 0.7 mW for
+the phase generator with its estimated loads, and 0.09 mW for the four comparators and the
+ladder. These come from separate benches, so they need not add up to the whole-loop figure.
 
 ## Test mode
 
@@ -61,5 +66,5 @@ RING_RESULT
 - The quantizer thresholds sit about 1.4 times high with the real summer, because the summing
   node's common mode falls when the comparators evaluate while the ladder taps hold.
 - After the kick the test-mode ring grows by about 0.09 % a clock where it should decay slowly.
-- A 300-clock whole-loop run takes about 20 minutes on one thread at tt, four times the plan's
+- A 300-clock whole-loop run takes about 45 minutes on one thread, about nine times the plan's
   budget, because the modulator has about 900 MOSFETs.
