@@ -22,7 +22,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(clk) v(d3) v(d2) v(d1) v(d0) v(ibias) v(vdd_board) v(vrefp_src) v(vrefn_src) v(vcm_src)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vbias_meter)
 tran 0.13n 6002n 0 0.13n

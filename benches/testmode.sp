@@ -7,7 +7,7 @@ test-mode ring at G = 49, C2 = 2, 1024-clock count
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(clk) v(kick) v(d2)
 tran 0.13n 20862n 0 0.13n
 wrdata ring.txt v(clk) v(kick) v(d2)

@@ -126,15 +126,16 @@ listed in ``signoff/pending`` until it lands.
 Timed runs
 ----------
 
-Run times were measured on this machine with one ngspice thread a run and six runs sharing its
-eight cores.
+Run times were measured on this machine in a whole ``signoff run`` from a clean clone, with one
+ngspice thread a run and up to eight runs sharing its eight cores.
 
-- A 300-clock whole-loop run (``loop`` bench) took LOOP_SS_COLD_MIN minutes at ss_cold and
-  LOOP_TT_MIN minutes at tt, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
+- A 300-clock whole-loop run (``loop`` bench) took 49 minutes at ss_cold and
+  48 minutes at tt, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
   twice the plan's estimate, and needs about 300 time points a clock. The note on run time in
   the design failures gives what was tried.
-- The 128-clock ring (``ring`` bench) took RING_MIN minutes at tt. The 1024-clock count would
+- The 128-clock ring (``ring`` bench) took 22 minutes at tt. The 1024-clock count would
   take over two hours, so CI runs the short one and ``make testmode`` the long one.
-- CI prints the time of ``make test`` on every run. With every bench in parallel it is set by
-  the longest whole-loop run after the common-mode benches, about an hour on eight cores, which
-  is over the 30-minute aim.
+- CI prints the time of ``make test`` on every run. It is set by the whole-loop runs, which start
+  about 12 minutes in, after the first benches, and take 48 minutes or more each (ff_cold had not
+  finished after 52 minutes, and the bench stops a run at 80). A run therefore takes 60 to 95
+  minutes on eight cores, well over the 30-minute aim.

@@ -56,7 +56,11 @@ Phases and the whole loop
   so the operating point is found in p1.
 - **Driver ports swapped.** The first phase generator had the driver's ports in the wrong order,
   and every phase sat at 0.25 V. The order was fixed.
-- **Run time.** A 300-clock loop run takes about 45 minutes on one thread against the plan's 5.
+- **Loop tone unread.** The tone script stopped on "time does not increase" in the tt and ss_hot
+  loop runs. Where ngspice cut its step hard, neighbouring points were written with the same
+  time at 8 digits. The decks now write 10 digits, and the reader keeps the last of equal time
+  stamps and still fails on time that goes backwards.
+- **Run time.** A 300-clock loop run takes about 48 minutes on one thread against the plan's 5.
   The modulator has about 900 MOSFETs and 477 MIM units, twice the plan's estimate, and needs
   about 300 time points a clock at 5 Newton iterations each. KLU and the default reltol already
   save a factor of four against SPARSE at 1e-4. Raising chgtol to 1e-12 halved the points again,

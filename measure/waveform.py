@@ -52,9 +52,14 @@ def read_waveform(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: contains nan or inf")
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, {name: table[:, labels.index(name)] for name in names}
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # Where ngspice cuts its step hard, neighbouring points can print with the
+    # same time; the last of them is kept.
+    keep = np.append(steps > 0, True)
+    table = table[keep]
+    return table[:, 0], {name: table[:, labels.index(name)] for name in names}
 
 
 def logic_threshold(clock):

@@ -271,3 +271,19 @@ def test_spectrum_needs_enough_clocks(tmp_path):
     path = write_bitstream(tmp_path / "bitstream.txt", ideal_modulator(0.5, 0.3, 100))
     with pytest.raises(MeasureError, match="need 256"):
         spectrum(path, 256)
+
+
+# TIME COLUMN
+def test_repeated_time_stamps_keep_the_last(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text(" time v(clk)\n 0 0\n 1e-9 0.5\n 1e-9 0.9\n 2e-9 1.8\n")
+    time, columns = read_waveform(path, ("clk",))
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(columns["clk"]) == [0, 0.9, 1.8]
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text(" time v(clk)\n 0 0\n 2e-9 0.5\n 1e-9 0.9\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        read_waveform(path, ("clk",))

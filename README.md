@@ -11,6 +11,10 @@ switched-capacitor bank g, with feedforward from the input and both integrator o
 passively at a five-level flash quantizer. A capacitive DAC feeds the quantizer's code back into
 the first integrator.
 
+This revision is the first cut of the whole circuit on transistors, proven at the typical
+corner. The calibrator, the real-number model and the layout of the first integrator are not
+built yet, and the corners are not closed.
+
 ```
             +--------------------------- g bank (-g x2) -----------------------+
             |                                                                  |
@@ -37,10 +41,10 @@ layout yet. Rows that are not met, or whose part is not built, are listed in `si
 
 | row | limit | result | corners run |
 |---|---|---|---|
-| loop_typical: -6 dBFS tone at 5.078125 MHz, whole loop, 300 clocks | within 1 dB | LOOP_TT | tt |
-| loop_corners: the same at every corner | within 1 dB | LOOP_CORNERS | all four |
-| loop_small_tone: the same at -14 dBFS | within 1 dB | LOOP_SMALL | tt |
-| power, whole-loop run | at most 5.4 mW | POWER | tt |
+| loop_typical: -6 dBFS tone at 5.078125 MHz, whole loop, 300 clocks | within 1 dB | 0.16 dB (met) | tt |
+| loop_corners: the same at every corner | within 1 dB | tt 0.16 dB; **ss_hot 2.26 dB and ss_cold 5.73 dB (not met)**; ff_cold not finished after 52 minutes (the bench stops at 80) | all four |
+| loop_small_tone: the same at -14 dBFS | within 1 dB | 0.23 dB (met) | tt |
+| power, whole-loop run | at most 5.4 mW | 4.77 mW (met) | tt |
 | ota_gain, worst of both integrators and the 2, 5 and 10 MHz codes | at least 60 dB | 69.4 dB at ss_hot (met) | all four |
 | ota_phase_margin, integrating phase | at least 55 deg | 69.8 deg at ff_cold (met) | all four |
 | ota_hold_phase_margin, holding phase | at least 55 deg | 57.1 deg at ss_cold (met) | all four |
@@ -48,7 +52,7 @@ layout yet. Rows that are not met, or whose part is not built, are listed in `si
 | cm_settling, 100 mV common-mode step | at most 20 clocks | 9.2 at tt, 7.2 at ff_cold, **30.2 at ss_hot and ss_cold (not met)** | all four |
 | cm_startup, after a 1 us supply ramp | at most 2000 ns | 609 ns at ff_cold (met) | all four |
 | summer_negative_a2: summer weight at A2 = -4 | within 3 % | 0.04 % (met) | tt |
-| testmode_ring: D[2] sign changes over 128 clocks at G = 49, C2 = 2 | within 2 of 25.6 | RING_RESULT | tt |
+| testmode_ring: D[2] sign changes over 128 clocks at G = 49, C2 = 2 | within 2 of 25.6 | 25, off by 0.63 (met) | tt |
 | notch_error at 2, 5 and 10 MHz, sndr_5mhz, model_agreement | | not built (model, calibrator) | |
 | loop_calibrated | within 1 dB | not built (model, layout) | |
 | calibrator and flow rows | | not built | |
@@ -59,7 +63,7 @@ Two commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the whole modulator on transistors at the typical corner for 300 clocks with a -6 dBFS tone at 5.078125 MHz and prints the tone error and the power (about 45 minutes on one thread) |
+| `make loop` | runs the whole modulator on transistors at the typical corner for 300 clocks with a -6 dBFS tone at 5.078125 MHz and prints the tone error and the power (about 48 minutes on one thread) |
 | `make test` | runs the measurement tests (pytest) and then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner, and `make testmode` counts

@@ -46,7 +46,18 @@ G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
-figure. DATASHEET_SUMMARY
+figure. In short, at tt on the schematic the whole loop passes
+a -6 dBFS tone at 5.078125 MHz within 0.16 dB and a -14 dBFS tone within 0.23 dB, and it draws
+4.77 mW. The OTA rows and the first integrator's settling hold at every corner where they are
+run. The whole-loop tone misses at the slow corners (2.26 dB at ss_hot, 5.73 dB at ss_cold), and
+so does the common-mode settling.
+
+![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
+
+The spectrum above is of the last 256 clocks of the ``loop`` bench at tt on the schematic, from
+the run of `make test`. It was drawn by `python3 -m measure.plots BITSTREAM doc/loop_spectrum_tt.png`
+from that run's bitstream. The resolution is 195 kHz a bin, so it shows the shaped noise around
+the notch only coarsely.
 
 The block benches at tt give 1.89 mW for each OTA, 0.25 mW for the bias cell, about 0.7 mW for
 the phase generator with its estimated loads, and 0.09 mW for the four comparators and the
@@ -59,12 +70,15 @@ fs/2pi acos((2 - c2 g)/2) and D[2] changes sign twice a period. The count over 1
 2 f0 1024/fs, 205 at the 5 MHz codes. Every top plate switches in test mode as in use, so the
 first integrator's feedback factor, and with it its settling error, is the same in both modes.
 
-RING_RESULT
+On the schematic at tt (`make test`, bench ``ring``) the ring at G = 49 and C2 = 2 gives 25 sign
+changes of D[2] over 128 clocks against 25.6 expected, a ring of 4.88 MHz at that resolution. The
+1024-clock count (`make testmode`) takes over two hours on one thread and has not been run to
+the end yet.
 
 ## Known limitations
 
 - The quantizer thresholds sit about 1.4 times high with the real summer, because the summing
   node's common mode falls when the comparators evaluate while the ladder taps hold.
 - After the kick the test-mode ring grows by about 0.09 % a clock where it should decay slowly.
-- A 300-clock whole-loop run takes about 45 minutes on one thread, about nine times the plan's
+- A 300-clock whole-loop run takes about 48 minutes on one thread, about ten times the plan's
   budget, because the modulator has about 900 MOSFETs.
