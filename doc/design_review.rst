@@ -129,13 +129,13 @@ Timed runs
 Run times were measured on this machine in a whole ``signoff run`` from a clean clone, with one
 ngspice thread a run and up to eight runs sharing its eight cores.
 
-- A 300-clock whole-loop run (``loop`` bench) took 49 minutes at ss_cold and
-  48 minutes at tt, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
+- A 300-clock whole-loop run (``loop`` bench) took 49 minutes at ss_cold, 48 minutes at tt and
+  61 minutes at ff_cold, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
   twice the plan's estimate, and needs about 300 time points a clock. The note on run time in
   the design failures gives what was tried.
-- The 128-clock ring (``ring`` bench) took 22 minutes at tt. The 1024-clock count would
-  take over two hours, so CI runs the short one and ``make testmode`` the long one.
-- CI prints the time of ``make test`` on every run. It is set by the whole-loop runs, which start
-  about 12 minutes in, after the first benches, and take 48 minutes or more each (ff_cold had not
-  finished after 52 minutes, and the bench stops a run at 80). A run therefore takes 60 to 95
-  minutes on eight cores, well over the 30-minute aim.
+- The 128-clock ring (``ring`` bench) took 22 minutes at tt. The 1024-clock count would take
+  over two hours, so CI runs the short one and ``make testmode`` the long one.
+- The whole ``make test`` from a clean clone took 74 minutes on eight cores, well over the
+  30-minute aim. It is set by the whole-loop runs, which start about 12 minutes in, after the
+  first benches. The loop benches stop a run at 80 minutes so that a slow corner cannot push CI
+  past its two hours.

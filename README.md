@@ -42,7 +42,7 @@ layout yet. Rows that are not met, or whose part is not built, are listed in `si
 | row | limit | result | corners run |
 |---|---|---|---|
 | loop_typical: -6 dBFS tone at 5.078125 MHz, whole loop, 300 clocks | within 1 dB | 0.16 dB (met) | tt |
-| loop_corners: the same at every corner | within 1 dB | tt 0.16 dB; **ss_hot 2.26 dB and ss_cold 5.73 dB (not met)**; ff_cold not finished after 52 minutes (the bench stops at 80) | all four |
+| loop_corners: the same at every corner | within 1 dB | tt 0.16 dB, ff_cold 0.07 dB, **ss_hot 2.26 dB and ss_cold 5.73 dB (not met)** | all four |
 | loop_small_tone: the same at -14 dBFS | within 1 dB | 0.23 dB (met) | tt |
 | power, whole-loop run | at most 5.4 mW | 4.77 mW (met) | tt |
 | ota_gain, worst of both integrators and the 2, 5 and 10 MHz codes | at least 60 dB | 69.4 dB at ss_hot (met) | all four |
