@@ -1,144 +1,162 @@
-first integrator settling, 0.5 V differential output step
-* The first integrator runs with its neighbours: the second integrator loads x1
-* through its c2 bank in p2, the summer's x1 branch loads x1 in p1, and the
-* DAC sits on the summing nodes in TEST, so its top plates switch and its
-* bottom plates stay at vcm (no DAC charge). CLEAR holds x1 at zero for nine
-* clocks while the common mode settles, then u = 0.5 V differential is sampled
-* in p1 and moves x1 by 0.5 V in the p2 starting at 190.6 ns. x2 is held at
-* vcm, so the g bank loads the summing node but adds no charge. Two copies run
-* side by side: G = 63, C2 = 6 and G = 49, C2 = 2.
+first integrator settling in the loop's own phases, 0.5 V differential step
+* Each copy is the resonator with its summer, quantizer and phase generator,
+* so p2 starts when the real comparators have decided and lasts as long as in
+* the loop. The DAC is in TEST, so its top plates switch but its bottom plates
+* stay at vcm and x1 moves by u alone. CLEAR holds both integrators for five
+* clocks, u = 0.5 V differential is sampled in the p1 of clock 6 (120 to
+* 130 ns), and x1 steps by 0.5 V in the p2 that follows. x1 at the end of the
+* next p1 is the final value. settle_ns counts from the first phase line of
+* that p2 going active until x1 stays within 0.5 % of the step; the error
+* left at the end of p2 is taken where p2e falls, as the c2 bank samples x1
+* there. One copy runs at G = 63, C2 = 6, the other at G = 49, C2 = 2.
 
 .include spice/integrator_fe.spice
 .include spice/integrator_be.spice
+.include spice/quantizer.spice
 
-* SUPPLIES AND PINS
-vdd vdd 0 {vdd}
-vvcm vcm_s 0 0.9
-rvcm vcm_s vcm 20
-cvcm vcm 0 10p
-vvrefp vrefp_s 0 1.4
-rvrefp vrefp_s vrefp 20
-cvrefp vrefp 0 10p
-vvrefn vrefn_s 0 0.4
-rvrefn vrefn_s vrefn 20
-cvrefn vrefn 0 10p
-ibias vdd ibias 10u
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-vhi hi 0 {vdd}
-vlo lo 0 0
-vclr clr_s 0 pwl(0 {vdd} 181n {vdd} 181.1n 0)
-rclr clr_s clear 100
-vup up_s 0 pwl(0 0.9 170n 0.9 170.1n 1.15)
-vun un_s 0 pwl(0 0.9 170n 0.9 170.1n 0.65)
-rup up_s up 50
-run un_s un 50
-vx2 x2_s 0 0.9
-rx2p x2_s x2p 50
-rx2n x2_s x2n 50
+* SUPPLIES AND REFERENCES
+vsupply vdd 0 {vdd}
+vcm_source vcm_src 0 0.9
+rcm_out vcm_src vcm 1.5
+ccm vcm 0 100n
+vrefp_source vrefp_src 0 1.4
+rrefp_out vrefp_src vrefp 1.5
+crefp vrefp 0 100n
+vrefn_source vrefn_src 0 0.4
+rrefn_out vrefn_src vrefn 1.5
+crefn vrefn 0 100n
+vhigh high 0 {vdd}
+vlow low 0 0
 
-* PHASES
-* Period 20 ns, p1 from 0.6 ns. e falls 0.2 ns before the plain phase and d
-* 0.2 ns after it; 1 ns of non-overlap.
-.subckt bench_phases p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd
-vp1e s1e 0 pulse(0 {vdd} 0.6n 0.1n 0.1n 8.5n 20n)
-vp1 s1 0 pulse(0 {vdd} 0.6n 0.1n 0.1n 8.7n 20n)
-vp1d s1d 0 pulse(0 {vdd} 0.6n 0.1n 0.1n 8.9n 20n)
-vp2e s2e 0 pulse(0 {vdd} 10.6n 0.1n 0.1n 8.5n 20n)
-vp2 s2 0 pulse(0 {vdd} 10.6n 0.1n 0.1n 8.7n 20n)
-vp2d s2d 0 pulse(0 {vdd} 10.6n 0.1n 0.1n 8.9n 20n)
-vp1eb s1eb 0 pulse({vdd} 0 0.6n 0.1n 0.1n 8.5n 20n)
-vp1b s1b 0 pulse({vdd} 0 0.6n 0.1n 0.1n 8.7n 20n)
-vp1db s1db 0 pulse({vdd} 0 0.6n 0.1n 0.1n 8.9n 20n)
-vp2eb s2eb 0 pulse({vdd} 0 10.6n 0.1n 0.1n 8.5n 20n)
-vp2b s2b 0 pulse({vdd} 0 10.6n 0.1n 0.1n 8.7n 20n)
-vp2db s2db 0 pulse({vdd} 0 10.6n 0.1n 0.1n 8.9n 20n)
-vlat slat 0 pulse(0 {vdd} 9.6n 0.1n 0.1n 9.8n 20n)
-r1e s1e p1e 100
-r1 s1 p1 100
-r1d s1d p1d 100
-r2e s2e p2e 100
-r2 s2 p2 100
-r2d s2d p2d 100
-r1eb s1eb p1eb 100
-r1b s1b p1b 100
-r1db s1db p1db 100
-r2eb s2eb p2eb 100
-r2b s2b p2b 100
-r2db s2db p2db 100
-rlat slat lat 100
-.ends bench_phases
+* CLOCK AND CLEAR
+* CLK starts high and falls at 10 ns and every 20 ns after. CLEAR falls 2 ns
+* into the p1 of clock 5.
+vclock clk_src 0 pulse({vdd} 0 10n 100p 100p 9.9n 20n)
+rclock clk_src clk 50
+cclock clk 0 0.5p
+vclear clear_src 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
+rclear clear_src clear 1k
 
-* SUMMER STAND-IN
-* Summer x1 branch: 8 units of 12.5 fF, bottom plates on x1 in p1 with the
-* top plate floating on the rest of the summing node (about 0.5 pF), both
-* plates at vcm in p2.
-.subckt bench_summer x vcm p1d p1db p2e p2eb p2d p2db vdd
-xu0 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu1 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu2 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu3 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu4 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu5 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu6 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xu7 t b sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-cb b 0 6f
-ct t vcm 0.5p
-xbn b p1d x 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp b p1db x vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn b p2d vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp b p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn t p2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp t p2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_summer
+* INPUT
+* 50 Ohm a side with 1 pF of pad; u is 0.5 V from 115 ns to 135 ns.
+vup up_src 0 pwl(0 0.9 115n 0.9 115.1n 1.15 135n 1.15 135.1n 0.9)
+vun un_src 0 pwl(0 0.9 115n 0.9 115.1n 0.65 135n 0.65 135.1n 0.9)
+rup up_src up 50
+run un_src un 50
+cup up 0 1p
+cun un 0 1p
 
-* G = 63, C2 = 6
-xph_a p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd bench_phases
-xfe_a up un x2p x2n sap san x1p_a x1n_a vcm hi hi hi hi hi hi lo clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd 0 integrator_fe
-xbe_a x1p_a x1n_a x2p_a x2n_a vcm lo hi hi lo clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd 0 integrator_be
-xdac_a lo lo lo lo lo lo lo lo vrefp vrefn vcm sap san hi lo p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd 0 dac
-xsum_ap x1p_a vcm p1d p1db p2e p2eb p2d p2db vdd bench_summer
-xsum_an x1n_a vcm p1d p1db p2e p2eb p2d p2db vdd bench_summer
+* G = 63, C2 = 6, A2 = -4
+xbias_a ibias_a vbn_a vbnc_a vbp_a vbpc_a vdd 0 bias
+ibias_a vdd ibias_a 10u
+xphases_a clk ap1 ap1b ap1e ap1eb ap1d ap1db ap2 ap2b ap2e ap2eb ap2d ap2db alat adone vdd 0 phases
+xfe_a up un ax2p ax2n as1p as1n as1p as1n ax1p ax1n vcm high high high high high high low clear
++ ap1 ap1b ap1e ap1eb ap1d ap1db ap2 ap2b ap2e ap2eb ap2d ap2db alat vbn_a vbnc_a vbp_a vbpc_a vdd 0 integrator_fe
+xbe_a ax1p ax1n as2p as2n as2p as2n ax2p ax2n vcm low high high low clear
++ ap1 ap1b ap1e ap1eb ap1d ap1db ap2 ap2b ap2e ap2eb ap2d ap2db alat vbn_a vbnc_a vbp_a vbpc_a vdd 0 integrator_be
+xsummer_a up un ax1p ax1n ax2p ax2n vcm high low low high low low low ayp ayn
++ ap1 ap1b ap1e ap1eb ap1d ap1db ap2 ap2b ap2e ap2eb ap2d ap2db alat vdd 0 summer
+xquantizer_a ayp ayn vrefp vrefn low adp3 adp2 adp1 adp0 adn3 adn2 adn1 adn0 ad3 ad2 ad1 ad0 alat adone vdd 0 quantizer
+xdac_a adp3 adp2 adp1 adp0 adn3 adn2 adn1 adn0 vrefp vrefn vcm as1p as1n high low
++ ap1 ap1b ap1e ap1eb ap1d ap1db ap2 ap2b ap2e ap2eb ap2d ap2db alat vdd 0 dac
 
-* G = 49, C2 = 2
-xph_b q1 q1b q1e q1eb q1d q1db q2 q2b q2e q2eb q2d q2db qlat vdd bench_phases
-xfe_b up un x2p x2n sbp sbn x1p_b x1n_b vcm hi hi lo lo lo hi lo clear q1 q1b q1e q1eb q1d q1db q2 q2b q2e q2eb q2d q2db qlat vbn vbnc vbp vbpc vdd 0 integrator_fe
-xbe_b x1p_b x1n_b x2p_b x2n_b vcm lo lo hi lo clear q1 q1b q1e q1eb q1d q1db q2 q2b q2e q2eb q2d q2db qlat vbn vbnc vbp vbpc vdd 0 integrator_be
-xdac_b lo lo lo lo lo lo lo lo vrefp vrefn vcm sbp sbn hi lo q1 q1b q1e q1eb q1d q1db q2 q2b q2e q2eb q2d q2db qlat vdd 0 dac
-xsum_bp x1p_b vcm q1d q1db q2e q2eb q2d q2db vdd bench_summer
-xsum_bn x1n_b vcm q1d q1db q2e q2eb q2d q2db vdd bench_summer
+* G = 49, C2 = 2, A2 = +20
+xbias_b ibias_b vbn_b vbnc_b vbp_b vbpc_b vdd 0 bias
+ibias_b vdd ibias_b 10u
+xphases_b clk bp1 bp1b bp1e bp1eb bp1d bp1db bp2 bp2b bp2e bp2eb bp2d bp2db blat bdone vdd 0 phases
+xfe_b up un bx2p bx2n bs1p bs1n bs1p bs1n bx1p bx1n vcm high high low low low high low clear
++ bp1 bp1b bp1e bp1eb bp1d bp1db bp2 bp2b bp2e bp2eb bp2d bp2db blat vbn_b vbnc_b vbp_b vbpc_b vdd 0 integrator_fe
+xbe_b bx1p bx1n bs2p bs2n bs2p bs2n bx2p bx2n vcm low low high low clear
++ bp1 bp1b bp1e bp1eb bp1d bp1db bp2 bp2b bp2e bp2eb bp2d bp2db blat vbn_b vbnc_b vbp_b vbpc_b vdd 0 integrator_be
+xsummer_b up un bx1p bx1n bx2p bx2n vcm low high low high low low low byp byn
++ bp1 bp1b bp1e bp1eb bp1d bp1db bp2 bp2b bp2e bp2eb bp2d bp2db blat vdd 0 summer
+xquantizer_b byp byn vrefp vrefn low bdp3 bdp2 bdp1 bdp0 bdn3 bdn2 bdn1 bdn0 bd3 bd2 bd1 bd0 blat bdone vdd 0 quantizer
+xdac_b bdp3 bdp2 bdp1 bdp0 bdn3 bdn2 bdn1 bdn0 vrefp vrefn vcm bs1p bs1n high low
++ bp1 bp1b bp1e bp1eb bp1d bp1db bp2 bp2b bp2e bp2eb bp2d bp2db blat vdd 0 dac
 
-* Start the CMFB and hold nodes at their working values; CM start-up is the
-* cmfb bench's job.
+* WIRE LOADS
+* as in the modulator
+cw_ax1p ax1p 0 25f
+cw_ax1n ax1n 0 25f
+cw_ax2p ax2p 0 30f
+cw_ax2n ax2n 0 30f
+cw_as1p as1p 0 8f
+cw_as1n as1n 0 8f
+cw_ayp ayp 0 10f
+cw_ayn ayn 0 10f
+cw_bx1p bx1p 0 25f
+cw_bx1n bx1n 0 25f
+cw_bx2p bx2p 0 30f
+cw_bx2n bx2n 0 30f
+cw_bs1p bs1p 0 8f
+cw_bs1n bs1n 0 8f
+cw_byp byp 0 10f
+cw_byn byn 0 10f
+
+* START
+* Outputs, CMFB lines and hold capacitors at their working values, and the
+* comparators' preamplifier gates at their taps, so the common-mode start-up
+* that the cmfb bench covers is not repeated here.
+.ic v(ax1p)=0.9 v(ax1n)=0.9 v(ax2p)=0.9 v(ax2n)=0.9 v(bx1p)=0.9 v(bx1n)=0.9 v(bx2p)=0.9 v(bx2n)=0.9
 .ic v(xfe_a.xota.cmfb)=0.66 v(xbe_a.xota.cmfb)=0.66 v(xfe_b.xota.cmfb)=0.66 v(xbe_b.xota.cmfb)=0.66
 .ic v(xfe_a.xota.hold_p)=0.9 v(xfe_a.xota.hold_n)=0.9 v(xbe_a.xota.hold_p)=0.9 v(xbe_a.xota.hold_n)=0.9
 .ic v(xfe_b.xota.hold_p)=0.9 v(xfe_b.xota.hold_n)=0.9 v(xbe_b.xota.hold_p)=0.9 v(xbe_b.xota.hold_n)=0.9
+.ic v(xquantizer_a.xcmp3.gp)=0.8559 v(xquantizer_a.xcmp3.gn)=0.9441 v(xquantizer_a.xcmp2.gp)=0.8853 v(xquantizer_a.xcmp2.gn)=0.9147
+.ic v(xquantizer_a.xcmp1.gp)=0.9147 v(xquantizer_a.xcmp1.gn)=0.8853 v(xquantizer_a.xcmp0.gp)=0.9441 v(xquantizer_a.xcmp0.gn)=0.8559
+.ic v(xquantizer_b.xcmp3.gp)=0.8559 v(xquantizer_b.xcmp3.gn)=0.9441 v(xquantizer_b.xcmp2.gp)=0.8853 v(xquantizer_b.xcmp2.gn)=0.9147
+.ic v(xquantizer_b.xcmp1.gp)=0.9147 v(xquantizer_b.xcmp1.gn)=0.8853 v(xquantizer_b.xcmp0.gp)=0.9441 v(xquantizer_b.xcmp0.gn)=0.8559
 
 .control
 set num_threads=1
-tran 20p 200n
-let xa = v(x1p_a) - v(x1n_a)
-let xb = v(x1p_b) - v(x1n_b)
-meas tran final_a find xa at=199.3n
-meas tran final_b find xb at=199.3n
-meas tran step_a find xa at=190n
-meas tran step_b find xb at=190n
-let ea = abs(xa - final_a)
-let eb = abs(xb - final_b)
-let tol_a = 0.005*abs(final_a - step_a)
-let tol_b = 0.005*abs(final_b - step_b)
-let da = ea - tol_a
-let db = eb - tol_b
-meas tran late_a when da=0 fall=last from=190.6n to=199.3n
-meas tran late_b when db=0 fall=last from=190.6n to=199.3n
-let sa = (late_a - 190.6n)*1e9
-let sb = (late_b - 190.6n)*1e9
-let settle = max(sa, sb)
-let stepa = final_a - step_a
-let stepb = final_b - step_b
-echo "settle_g63_ns = $&sa"
-echo "settle_g49_ns = $&sb"
-echo "step_g63_v = $&stepa"
-echo "step_g49_v = $&stepb"
+save vdd ax1p ax1n bx1p bx1n ap2e ap2eb bp2e bp2eb clk
+tran 0.1n 150n 0 0.1n
+let vhalf = v(vdd)[0]/2
+let xa = v(ax1p) - v(ax1n)
+let xb = v(bx1p) - v(bx1n)
+
+* p2 of clock 6: from the first line going active after CLK falls at 130 ns
+* to p2e falling after CLK rises at 140 ns
+meas tran a_eb when v(ap2eb)=$&vhalf fall=1 from=130n to=134n
+meas tran a_e when v(ap2e)=$&vhalf rise=1 from=130n to=134n
+meas tran a_end when v(ap2e)=$&vhalf fall=1 from=140n to=144n
+meas tran b_eb when v(bp2eb)=$&vhalf fall=1 from=130n to=134n
+meas tran b_e when v(bp2e)=$&vhalf rise=1 from=130n to=134n
+meas tran b_end when v(bp2e)=$&vhalf fall=1 from=140n to=144n
+let a_start = min(a_eb, a_e)
+let b_start = min(b_eb, b_e)
+
+* step from the value before p2 to the value at the end of the next p1
+meas tran a_before find xa at=129.8n
+meas tran a_final find xa at=149.8n
+meas tran b_before find xb at=129.8n
+meas tran b_final find xb at=149.8n
+meas tran a_at_end find xa at=a_end
+meas tran b_at_end find xb at=b_end
+let a_step = a_final - a_before
+let b_step = b_final - b_before
+
+* last time outside 0.5 % of the step after p2 starts
+let t = time
+let a_out = (abs(xa - a_final) gt 0.005*abs(a_step))*(t gt a_start)*(t lt 149.8n)
+let b_out = (abs(xb - b_final) gt 0.005*abs(b_step))*(t gt b_start)*(t lt 149.8n)
+let a_settle = (vecmax(t*a_out) - a_start)*1e9
+let b_settle = (vecmax(t*b_out) - b_start)*1e9
+let a_error = 100*abs(a_final - a_at_end)/abs(a_step)
+let b_error = 100*abs(b_final - b_at_end)/abs(b_step)
+let a_p2 = (a_end - a_start)*1e9
+let b_p2 = (b_end - b_start)*1e9
+let settle = max(a_settle, b_settle)
+let error = max(a_error, b_error)
+
+echo "step_g63_v = $&a_step"
+echo "step_g49_v = $&b_step"
+echo "p2_g63_ns = $&a_p2"
+echo "p2_g49_ns = $&b_p2"
+echo "settle_g63_ns = $&a_settle"
+echo "settle_g49_ns = $&b_settle"
+echo "error_g63_pct = $&a_error"
+echo "error_g49_pct = $&b_error"
 echo "settle_ns = $&settle"
+echo "error_pct = $&error"
 .endc
 .end

@@ -2,19 +2,20 @@
 + a2_5 a2_4 a2_3 a2_2 a2_1 a2_0 test kick clear d3 d2 d1 d0
 
 * CLOCKS AND BIAS
-xphases clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss phases
+xphases clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat done vdd vss phases
 xbias ibias vbn vbnc vbp vbpc vdd vss bias
 
 * RESONATOR
-xfe inp inn x2p x2n sum1p sum1n x1p x1n vcm g5 g4 g3 g2 g1 g0 test clear
+* Each integrator's summing nodes and OTA gates are joined here.
+xfe inp inn x2p x2n sum1p sum1n sum1p sum1n x1p x1n vcm g5 g4 g3 g2 g1 g0 test clear
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss integrator_fe
-xbe x1p x1n x2p x2n vcm c2_3 c2_2 c2_1 c2_0 clear
+xbe x1p x1n sum2p sum2n sum2p sum2n x2p x2n vcm c2_3 c2_2 c2_1 c2_0 clear
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss integrator_be
 
 * FEEDFORWARD AND QUANTIZER
 xsummer inp inn x1p x1n x2p x2n vcm a2_5 a2_4 a2_3 a2_2 a2_1 a2_0 test yp yn
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss summer
-xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat vdd vss quantizer
+xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat done vdd vss quantizer
 
 * FEEDBACK DAC
 xdac dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 vrefp vrefn vcm sum1p sum1n test kick
