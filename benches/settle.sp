@@ -6,9 +6,9 @@ first integrator settling in the loop's own phases, 0.5 V differential step
 * clocks, u = 0.5 V differential is sampled in the p1 of clock 6 (120 to
 * 130 ns), and x1 steps by 0.5 V in the p2 that follows. x1 at the end of the
 * next p1 is the final value. settle_ns counts from the first phase line of
-* that p2 going active until x1 stays within 0.5 % of the step; the error
-* left at the end of p2 is taken where p2e falls, as the c2 bank samples x1
-* there. One copy runs at G = 63, C2 = 6, the other at G = 49, C2 = 2.
+* that p2 going active until x1 stays within 0.5 % of the step up to the end
+* of p2; the error left at the end of p2 is taken where p2e falls, as the c2
+* bank samples x1 there. One copy runs at G = 63, C2 = 6, the other at G = 49, C2 = 2.
 
 .include spice/integrator_fe.spice
 .include spice/integrator_be.spice
@@ -135,10 +135,11 @@ meas tran b_at_end find xb at=b_end
 let a_step = a_final - a_before
 let b_step = b_final - b_before
 
-* last time outside 0.5 % of the step after p2 starts
+* last time outside 0.5 % of the step within p2; a step still outside at the
+* end of p2 gives the whole p2
 let t = time
-let a_out = (abs(xa - a_final) gt 0.005*abs(a_step))*(t gt a_start)*(t lt 149.8n)
-let b_out = (abs(xb - b_final) gt 0.005*abs(b_step))*(t gt b_start)*(t lt 149.8n)
+let a_out = (abs(xa - a_final) gt 0.005*abs(a_step))*(t gt a_start)*(t le a_end)
+let b_out = (abs(xb - b_final) gt 0.005*abs(b_step))*(t gt b_start)*(t le b_end)
 let a_settle = (vecmax(t*a_out) - a_start)*1e9
 let b_settle = (vecmax(t*b_out) - b_start)*1e9
 let a_error = 100*abs(a_final - a_at_end)/abs(a_step)
