@@ -13,22 +13,24 @@ rbias_out bias_rail ibias 10Meg
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 * PHASES
-* 100 ns period, p1 first, slow enough for every step to settle. The early
-* copy falls 0.2 ns before the plain phase and the late copy 0.2 ns after
-* it, with 1 ns between the phases.
-vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n 50.4n 100n)
-vp1 p1_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n 50.2n 100n)
-vp1d p1d_src 0 pulse({vdd} 0 48.9n 0.1n 0.1n 50n 100n)
-vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n 50.4n 100n)
-vp1b p1b_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n 50.2n 100n)
-vp1db p1db_src 0 pulse(0 {vdd} 48.9n 0.1n 0.1n 50n 100n)
-vp2e p2e_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.4n 100n)
-vp2 p2_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.6n 100n)
-vp2d p2d_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.8n 100n)
-vp2eb p2eb_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.4n 100n)
-vp2b p2b_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.6n 100n)
-vp2db p2db_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.8n 100n)
-vlat lat_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47n 100n)
+* 100 ns period, p1 first, slow enough for every step to settle. The edges
+* are spaced as in the loop: early, plain and late copies 0.1 ns apart on
+* both edges, and the dead time from the late copy of one phase to the
+* early copy of the next.
+.param dead=0.3n
+vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1 p1_src 0 pulse({vdd} 0 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1d p1d_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1b p1b_src 0 pulse(0 {vdd} 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1db p1db_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp2e p2e_src 0 pulse(0 {vdd} {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2 p2_src 0 pulse(0 {vdd} {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2d p2d_src 0 pulse(0 {vdd} {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2eb p2eb_src 0 pulse({vdd} 0 {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2b p2b_src 0 pulse({vdd} 0 {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2db p2db_src 0 pulse({vdd} 0 {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vlat lat_src 0 pulse(0 {vdd} 48.8n 0.1n 0.1n 47.7n 100n)
 rp1e p1e_src p1e 100
 rp1 p1_src p1 100
 rp1d p1d_src p1d 100
@@ -63,10 +65,10 @@ cx1n x1n 0 25f
 * mode settles, and the differential output then is its offset. A bit must
 * hold from the p2 that samples its first clock to the p1 that takes its
 * second, so the code changes in the dead time after that p1.
-vc0 c0_src 0 pwl(0 0 1249.3n 0 1249.4n {vdd} 1449.3n {vdd} 1449.4n 0)
-vc1 c1_src 0 pwl(0 0 1449.3n 0 1449.4n {vdd} 1649.3n {vdd} 1649.4n 0)
-vc2 c2_src 0 pwl(0 0 1649.3n 0 1649.4n {vdd} 1849.3n {vdd} 1849.4n 0)
-vc3 c3_src 0 pwl(0 0 1849.3n 0 1849.4n {vdd} 2049.3n {vdd} 2049.4n 0)
+vc0 c0_src 0 pwl(0 0 1249n 0 1249.1n {vdd} 1449n {vdd} 1449.1n 0)
+vc1 c1_src 0 pwl(0 0 1449n 0 1449.1n {vdd} 1649n {vdd} 1649.1n 0)
+vc2 c2_src 0 pwl(0 0 1649n 0 1649.1n {vdd} 1849n {vdd} 1849.1n 0)
+vc3 c3_src 0 pwl(0 0 1849n 0 1849.1n {vdd} 2049n {vdd} 2049.1n 0)
 rc0 c0_src c0 1k
 rc1 c1_src c1 1k
 rc2 c2_src c2 1k
@@ -91,7 +93,7 @@ cx2n x2n 0 0.9p
 .control
 set num_threads=1
 save x1p x1n x2p x2n xbe.sump xbe.sumn
-tran 0.5n 2050n 0 2n
+tran 0.5n 2100n 0 2n
 let xd = v(x2p) - v(x2n)
 let sd = v(xbe.sump) - v(xbe.sumn)
 let wd = v(x1p) - v(x1n)
@@ -153,5 +155,31 @@ echo "c2_0_ci2 = $&c2_0_ci2"
 echo "c2_1_ci2 = $&c2_1_ci2"
 echo "c2_2_ci2 = $&c2_2_ci2"
 echo "c2_3_ci2 = $&c2_3_ci2"
+
+* LATE CHARGE
+* Share of a step that reaches x2 only in the following p2, after the top
+* plates have left the summing node. The g bank and the summer take x2 at
+* the end of p2 and of p1, so in the loop this part acts like settling error.
+let late = vector(20)
+let n = 12
+while n < 20
+  let late[n] = xd[200*(n + 1) + 194] - xd[200*(n + 1) + 96]
+  let n = n + 1
+end
+let clate = vector(4)
+let k = 0
+while k < 4
+  let na = 12 + 2*k
+  let clate[k] = 100*(late[na] - late[na + 1])/(step[na] - step[na + 1])
+  let k = k + 1
+end
+let c2_0_late_pct = clate[0]
+let c2_1_late_pct = clate[1]
+let c2_2_late_pct = clate[2]
+let c2_3_late_pct = clate[3]
+echo "c2_0_late_pct = $&c2_0_late_pct"
+echo "c2_1_late_pct = $&c2_1_late_pct"
+echo "c2_2_late_pct = $&c2_2_late_pct"
+echo "c2_3_late_pct = $&c2_3_late_pct"
 .endc
 .end

@@ -22,21 +22,24 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 * 100 ns period, p1 first. The clock runs five times slower than in the loop
 * so that every step has settled long before its phase ends, because
 * settling error and OTA gain are separate model parameters and must stay
-* out of the ratios. The early copy falls 0.2 ns before the plain phase and
-* the late copy 0.2 ns after it, with 1 ns between the phases.
-vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n 50.4n 100n)
-vp1 p1_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n 50.2n 100n)
-vp1d p1d_src 0 pulse({vdd} 0 48.9n 0.1n 0.1n 50n 100n)
-vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n 50.4n 100n)
-vp1b p1b_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n 50.2n 100n)
-vp1db p1db_src 0 pulse(0 {vdd} 48.9n 0.1n 0.1n 50n 100n)
-vp2e p2e_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.4n 100n)
-vp2 p2_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.6n 100n)
-vp2d p2d_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.8n 100n)
-vp2eb p2eb_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.4n 100n)
-vp2b p2b_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.6n 100n)
-vp2db p2db_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.8n 100n)
-vlat lat_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47n 100n)
+* out of the ratios. The edges are spaced as in the loop: early, plain and
+* late copies 0.1 ns apart on both edges, and the dead time from the late
+* copy of one phase to the early copy of the next. The comparator clock
+* falls 1 ns before p2 ends.
+.param dead=0.3n
+vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1 p1_src 0 pulse({vdd} 0 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1d p1d_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1b p1b_src 0 pulse(0 {vdd} 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1db p1db_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp2e p2e_src 0 pulse(0 {vdd} {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2 p2_src 0 pulse(0 {vdd} {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2d p2d_src 0 pulse(0 {vdd} {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2eb p2eb_src 0 pulse({vdd} 0 {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2b p2b_src 0 pulse({vdd} 0 {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2db p2db_src 0 pulse({vdd} 0 {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vlat lat_src 0 pulse(0 {vdd} 48.8n 0.1n 0.1n 47.7n 100n)
 rp1e p1e_src p1e 100
 rp1 p1_src p1 100
 rp1d p1d_src p1d 100
@@ -102,26 +105,34 @@ vkick kick_src 0 0
 rkick kick_src kick 1k
 
 * COMPARATOR DECISIONS
-* Raw comparator outputs for the DAC through 1 kOhm, high from 0.5 ns into
-* p2 until p2d has fallen. A unit whose drive switch opens while its top
-* plate is still on the summing node takes that switch's channel charge into
-* Ci1 (+0.2 to +1.3 % of a unit at tt), which is timing and not a ratio. Clocks 26 to 33 drive the units as
+* Raw comparator outputs for the DAC through 1 kOhm, high from 0.5 ns after
+* p2d rises until 0.9 ns before p2 ends, when the comparators precharge on
+* the clock edge, so the DAC must hold its drive to the end of p2 by itself.
+* Clocks 26 to 33 drive the units as
 *   26: + + - -   27: - + - -   28: + + + -   29: + - + -
 *   30: + - + -   31: + - - -   32: + + - +   33: + + - -
 * (units 3 2 1 0), so each pair flips one unit and x1 stays within 0.5 V.
 .param hi={vdd}
-vdp3 dp3_src 0 pwl(0 0 2650.5n 0 2650.6n {hi} 2698.3n {hi} 2698.4n 0 2850.5n 0 2850.6n {hi}
-+ 3398.3n {hi} 3398.4n 0)
-vdn3 dn3_src 0 pwl(0 0 2750.5n 0 2750.6n {hi} 2798.3n {hi} 2798.4n 0)
-vdp2 dp2_src 0 pwl(0 0 2650.5n 0 2650.6n {hi} 2898.3n {hi} 2898.4n 0 3250.5n 0 3250.6n {hi}
-+ 3398.3n {hi} 3398.4n 0)
-vdn2 dn2_src 0 pwl(0 0 2950.5n 0 2950.6n {hi} 3198.3n {hi} 3198.4n 0)
-vdp1 dp1_src 0 pwl(0 0 2850.5n 0 2850.6n {hi} 3098.3n {hi} 3098.4n 0)
-vdn1 dn1_src 0 pwl(0 0 2650.5n 0 2650.6n {hi} 2798.3n {hi} 2798.4n 0 3150.5n 0 3150.6n {hi}
-+ 3398.3n {hi} 3398.4n 0)
-vdp0 dp0_src 0 pwl(0 0 3250.5n 0 3250.6n {hi} 3298.3n {hi} 3298.4n 0)
-vdn0 dn0_src 0 pwl(0 0 2650.5n 0 2650.6n {hi} 3198.3n {hi} 3198.4n 0 3350.5n 0 3350.6n {hi}
-+ 3398.3n {hi} 3398.4n 0)
+vdp3 dp3_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2849.9n 0 2850n {hi}
++ 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi} 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi}
++ 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0 3249.9n 0 3250n {hi}
++ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
+vdp2 dp2_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
++ 2796.7n {hi} 2796.8n 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 3249.9n 0 3250n {hi}
++ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
+vdp1 dp1_src 0 pwl(0 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi}
++ 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi} 3096.7n {hi} 3096.8n 0)
+vdp0 dp0_src 0 pwl(0 0 3249.9n 0 3250n {hi} 3296.7n {hi} 3296.8n 0)
+vdn3 dn3_src 0 pwl(0 0 2749.9n 0 2750n {hi} 2796.7n {hi} 2796.8n 0)
+vdn2 dn2_src 0 pwl(0 0 2949.9n 0 2950n {hi} 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi}
++ 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0)
+vdn1 dn1_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
++ 2796.7n {hi} 2796.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0 3249.9n 0 3250n {hi}
++ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
+vdn0 dn0_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
++ 2796.7n {hi} 2796.8n 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi}
++ 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi} 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi}
++ 3196.7n {hi} 3196.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
 rdp3 dp3_src dp3 1k
 rdp2 dp2_src dp2 1k
 rdp1 dp1_src dp1 1k
@@ -152,7 +163,7 @@ cx1n x1n 0 150f
 .control
 set num_threads=1
 save x1p x1n sump sumn up un x2p x2n vrefp vrefn
-tran 0.5n 3400n 0 2n
+tran 0.5n 3450n 0 2n
 let xd = v(x1p) - v(x1n)
 let sd = v(sump) - v(sumn)
 let ud = v(up) - v(un)
@@ -169,8 +180,10 @@ linearize xd sd ud wd rd
 * with vs at the end of p2. The last two terms are removed with the
 * capacitances at their nominal values and Cp (OTA gate, wiring and switch
 * junctions) estimated at 0.4 Ci1; only their signal part survives the
-* pairing, so an error of half in either leaves under 0.01 %. An undriven
-* DAC unit floats on its 9 fF of bottom plate and counts as 0.07 of its 125 fF.
+* pairing, so an error of half in either leaves under 0.01 %. Every g unit's
+* top plate reaches the summing node in p2, selected or not (63/32 of Ci1).
+* An undriven DAC unit floats on its 9 fF of bottom plate and counts as 0.07
+* of its 125 fF.
 let cp = 0.4
 let ktot = vector(34)
 let n = 0
@@ -178,23 +191,14 @@ while n < 34
   let ktot[n] = 0
   let n = n + 1
 end
-let ktot[12] = 1.09
-let ktot[13] = 1.09
-let ktot[14] = 1.09 + 1/32
-let ktot[15] = 1.09 + 1/32
-let ktot[16] = 1.09 + 2/32
-let ktot[17] = 1.09 + 2/32
-let ktot[18] = 1.09 + 4/32
-let ktot[19] = 1.09 + 4/32
-let ktot[20] = 1.09 + 8/32
-let ktot[21] = 1.09 + 8/32
-let ktot[22] = 1.09 + 16/32
-let ktot[23] = 1.09 + 16/32
-let ktot[24] = 1.09 + 32/32
-let ktot[25] = 1.09 + 32/32
+let n = 12
+while n < 26
+  let ktot[n] = 1.09 + 63/32
+  let n = n + 1
+end
 let n = 26
 while n < 34
-  let ktot[n] = 2
+  let ktot[n] = 2 + 63/32
   let n = n + 1
 end
 
@@ -261,16 +265,51 @@ echo "g5_error_lsb = $&g5_error_lsb"
 
 * LATE CHARGE
 * Share of a step that reaches x1 only in the following p1, after the top
-* plates have left the summing node, for Cs1 and for g bit 5. The c2 bank has
-* sampled x1 by then, so in the loop this part acts like settling error.
-let late_a = xd[200*13 + 96] - xd[200*12 + 194]
-let late_b = xd[200*14 + 96] - xd[200*13 + 194]
-let cs1_late_pct = 100*(late_a - late_b)/(step[12] - step[13])
-let late_a = xd[200*25 + 96] - xd[200*24 + 194]
-let late_b = xd[200*26 + 96] - xd[200*25 + 194]
-let g5_late_pct = 100*(late_a - late_b)/(step[24] - step[25])
+* plates have left the summing node, for Cs1, each g bit and each DAC unit.
+* The c2 bank has sampled x1 by then, so in the loop this part acts like
+* settling error.
+let late = vector(34)
+let n = 12
+while n < 34
+  let late[n] = xd[200*(n + 1) + 96] - xd[200*n + 194]
+  let n = n + 1
+end
+let cs1_late_pct = 100*(late[12] - late[13])/(step[12] - step[13])
 echo "cs1_late_pct = $&cs1_late_pct"
+let glate = vector(6)
+let k = 0
+while k < 6
+  let na = 14 + 2*k
+  let glate[k] = 100*(late[na] - late[na + 1])/(step[na] - step[na + 1])
+  let k = k + 1
+end
+let g0_late_pct = glate[0]
+let g1_late_pct = glate[1]
+let g2_late_pct = glate[2]
+let g3_late_pct = glate[3]
+let g4_late_pct = glate[4]
+let g5_late_pct = glate[5]
+echo "g0_late_pct = $&g0_late_pct"
+echo "g1_late_pct = $&g1_late_pct"
+echo "g2_late_pct = $&g2_late_pct"
+echo "g3_late_pct = $&g3_late_pct"
+echo "g4_late_pct = $&g4_late_pct"
 echo "g5_late_pct = $&g5_late_pct"
+let dlate = vector(4)
+let k = 0
+while k < 4
+  let na = 26 + 2*(3 - k)
+  let dlate[k] = 100*(late[na] - late[na + 1])/(step[na] - step[na + 1])
+  let k = k + 1
+end
+let dac0_late_pct = dlate[0]
+let dac1_late_pct = dlate[1]
+let dac2_late_pct = dlate[2]
+let dac3_late_pct = dlate[3]
+echo "dac0_late_pct = $&dac0_late_pct"
+echo "dac1_late_pct = $&dac1_late_pct"
+echo "dac2_late_pct = $&dac2_late_pct"
+echo "dac3_late_pct = $&dac3_late_pct"
 
 * DAC UNITS TO CS1
 * each unit swings its bottom plates by the whole reference in either clock

@@ -15,22 +15,24 @@ rcm_out vcm_src vcm 10
 ccm vcm 0 100n
 
 * PHASES
-* 100 ns period, p1 first, slow enough for every branch to settle. The early
-* copy falls 0.2 ns before the plain phase and the late copy 0.2 ns after
-* it, with 1 ns between the phases.
-vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n 50.4n 100n)
-vp1 p1_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n 50.2n 100n)
-vp1d p1d_src 0 pulse({vdd} 0 48.9n 0.1n 0.1n 50n 100n)
-vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n 50.4n 100n)
-vp1b p1b_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n 50.2n 100n)
-vp1db p1db_src 0 pulse(0 {vdd} 48.9n 0.1n 0.1n 50n 100n)
-vp2e p2e_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.4n 100n)
-vp2 p2_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.6n 100n)
-vp2d p2d_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47.8n 100n)
-vp2eb p2eb_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.4n 100n)
-vp2b p2b_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.6n 100n)
-vp2db p2db_src 0 pulse({vdd} 0 50n 0.1n 0.1n 47.8n 100n)
-vlat lat_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 47n 100n)
+* 100 ns period, p1 first, slow enough for every branch to settle. The edges
+* are spaced as in the loop: early, plain and late copies 0.1 ns apart on
+* both edges, and the dead time from the late copy of one phase to the
+* early copy of the next.
+.param dead=0.3n
+vp1e p1e_src 0 pulse({vdd} 0 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1 p1_src 0 pulse({vdd} 0 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1d p1d_src 0 pulse({vdd} 0 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp1eb p1eb_src 0 pulse(0 {vdd} 48.5n 0.1n 0.1n {49.2n + dead} 100n)
+vp1b p1b_src 0 pulse(0 {vdd} 48.6n 0.1n 0.1n {49.2n + dead} 100n)
+vp1db p1db_src 0 pulse(0 {vdd} 48.7n 0.1n 0.1n {49.2n + dead} 100n)
+vp2e p2e_src 0 pulse(0 {vdd} {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2 p2_src 0 pulse(0 {vdd} {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2d p2d_src 0 pulse(0 {vdd} {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2eb p2eb_src 0 pulse({vdd} 0 {48.8n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2b p2b_src 0 pulse({vdd} 0 {48.9n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vp2db p2db_src 0 pulse({vdd} 0 {49n + dead} 0.1n 0.1n {48.6n - dead} 100n)
+vlat lat_src 0 pulse(0 {vdd} 48.8n 0.1n 0.1n 47.7n 100n)
 rp1e p1e_src p1e 100
 rp1 p1_src p1 100
 rp1d p1d_src p1d 100

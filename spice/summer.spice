@@ -19,11 +19,12 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends summer_nor
 
-* Transmission gate, on while en is high. The NMOS is low-threshold because
-* at the 0.9 V common mode the standard pair leaves about 0.2 V of overdrive.
+* Transmission gate, on while en is high. Both devices are low-threshold, because
+* near the 0.9 V common mode a standard PMOS is off at ss_cold and a standard
+* NMOS has about 0.2 V of overdrive.
 .subckt summer_tg a b en enb vdd vss wn=1 wp=2
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends summer_tg
 
 .subckt summer up un x1p x1n x2p x2n vcm a5 a4 a3 a2 a1 a0 test sump sumn
@@ -57,14 +58,21 @@ xinv_sel4 selb4 sel4 vdd vss summer_inv
 * released on that kick with the bottom plates still at vcm, so the summing
 * node enters p1 at the ladder's common mode, which the comparators need to
 * keep their signal and reference pairs balanced.
-xnor_set p1e resetb reset vdd vss summer_nor
-xnor_clear p2d reset resetb vdd vss summer_nor
-* 2/4 um resets the 0.75 pF node in about 0.5 ns
-xtop_p sump vcm reset resetb vdd vss summer_tg wn=2 wp=4
-xtop_n sumn vcm reset resetb vdd vss summer_tg wn=2 wp=4
+* 2/8 um gates switch the 12/24 um reset gates in about 0.3 ns
+xnor_set p1e resetb reset vdd vss summer_nor wn=2 wp=8
+xnor_clear p2d reset resetb vdd vss summer_nor wn=2 wp=8
+* The latch takes two gate delays to clear, while the x1 and a2 bottom plates
+* start to track 0.2 ns after p1e. A switch driven by p1e itself is therefore
+* placed between the summing node and the latched one, so that the top plate
+* is free before any bottom plate moves. 12/24 um a switch resets the 0.75 pF
+* node to 0.1 % within p2 at ss_cold.
+xtop_p sump topp p1eb p1e vdd vss summer_tg wn=12 wp=24
+xtop_n sumn topn p1eb p1e vdd vss summer_tg wn=12 wp=24
+xrst_p topp vcm reset resetb vdd vss summer_tg wn=12 wp=24
+xrst_n topn vcm reset resetb vdd vss summer_tg wn=12 wp=24
 
 * INPUT BRANCH, P SIDE
-* term +u, 8 units; 1/2 um switches settle 0.1 pF in about 0.1 ns
+* term +u, 8 units; 1.5/3 um switches settle 0.1 pF in 0.2 ns, 0.8 ns at ss_cold
 xc_up0 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_up1 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_up2 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -73,7 +81,7 @@ xc_up4 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_up5 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_up6 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_up7 sump bup sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_up bup up track trackb vdd vss summer_tg wn=1 wp=2
+xsw_up bup up track trackb vdd vss summer_tg wn=1.5 wp=3
 xsw_up_cm bup vcm hold holdb vdd vss summer_tg wn=1 wp=2
 
 * X1 BRANCH, P SIDE
@@ -86,11 +94,11 @@ xc_x1p4 sump bx1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1p5 sump bx1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1p6 sump bx1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1p7 sump bx1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_x1p bx1p x1p p1d p1db vdd vss summer_tg wn=1 wp=2
+xsw_x1p bx1p x1p p1d p1db vdd vss summer_tg wn=1.5 wp=3
 xsw_x1p_cm bx1p vcm p2d p2db vdd vss summer_tg wn=1 wp=2
 
 * INPUT BRANCH, N SIDE
-* term +u, 8 units; 1/2 um switches settle 0.1 pF in about 0.1 ns
+* term +u, 8 units
 xc_un0 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_un1 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_un2 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -99,7 +107,7 @@ xc_un4 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_un5 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_un6 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_un7 sumn bun sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_un bun un track trackb vdd vss summer_tg wn=1 wp=2
+xsw_un bun un track trackb vdd vss summer_tg wn=1.5 wp=3
 xsw_un_cm bun vcm hold holdb vdd vss summer_tg wn=1 wp=2
 
 * X1 BRANCH, N SIDE
@@ -112,26 +120,28 @@ xc_x1n4 sumn bx1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1n5 sumn bx1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1n6 sumn bx1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_x1n7 sumn bx1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_x1n bx1n x1n p1d p1db vdd vss summer_tg wn=1 wp=2
+xsw_x1n bx1n x1n p1d p1db vdd vss summer_tg wn=1.5 wp=3
 xsw_x1n_cm bx1n vcm p2d p2db vdd vss summer_tg wn=1 wp=2
 
 * SIGN STEERING
-* Static cross-coupling: with a5 high the p-side plates take x2n. The 3/6 um
-* gates carry the whole bank (up to 0.39 pF) in series with the bus switch.
-xsign_pp x2p sp nsign a5 vdd vss summer_tg wn=3 wp=6
-xsign_pn x2n sp a5 nsign vdd vss summer_tg wn=3 wp=6
-xsign_nn x2n sn nsign a5 vdd vss summer_tg wn=3 wp=6
-xsign_np x2p sn a5 nsign vdd vss summer_tg wn=3 wp=6
+* Static cross-coupling: with a5 high the p-side plates take x2n. The sign
+* and bus gates carry the whole bank (up to 0.39 pF) in series with a bit's
+* select gate, so they are 8/16 um to keep the path near 1 ns at ss_cold.
+xsign_pp x2p sp nsign a5 vdd vss summer_tg wn=8 wp=16
+xsign_pn x2n sp a5 nsign vdd vss summer_tg wn=8 wp=16
+xsign_nn x2n sn nsign a5 vdd vss summer_tg wn=8 wp=16
+xsign_np x2p sn a5 nsign vdd vss summer_tg wn=8 wp=16
 
 * BANK BUS
-xbus_p busp sp p1d p1db vdd vss summer_tg wn=3 wp=6
-xbus_p_cm busp vcm p2d p2db vdd vss summer_tg wn=3 wp=6
-xbus_n busn sn p1d p1db vdd vss summer_tg wn=3 wp=6
-xbus_n_cm busn vcm p2d p2db vdd vss summer_tg wn=3 wp=6
+xbus_p busp sp p1d p1db vdd vss summer_tg wn=8 wp=16
+xbus_p_cm busp vcm p2d p2db vdd vss summer_tg wn=4 wp=8
+xbus_n busn sn p1d p1db vdd vss summer_tg wn=8 wp=16
+xbus_n_cm busn vcm p2d p2db vdd vss summer_tg wn=4 wp=8
 
 * A2 BIT 4, 16 UNITS A SIDE
-* term +a2 x2, sign from the steering above. Idle units sit on vcm in both
-* phases. Switch widths follow the unit count for equal settling.
+* term +a2 x2, sign from the steering above. Select gates are 0.25 um of NMOS
+* a unit. Idle units sit on vcm in both phases through an NMOS alone, which
+* has no timing to meet.
 xc_a4p0 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p1 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p2 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -148,8 +158,8 @@ xc_a4p12 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p13 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p14 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p15 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a4p b4p busp sel4 selb4 vdd vss summer_tg wn=2 wp=4
-xsw_a4p_cm b4p vcm selb4 sel4 vdd vss summer_tg wn=2 wp=4
+xsw_a4p b4p busp sel4 selb4 vdd vss summer_tg wn=4 wp=8
+xhold_a4p b4p selb4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_a4n0 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n1 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n2 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -166,8 +176,8 @@ xc_a4n12 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n13 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n14 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n15 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a4n b4n busn sel4 selb4 vdd vss summer_tg wn=2 wp=4
-xsw_a4n_cm b4n vcm selb4 sel4 vdd vss summer_tg wn=2 wp=4
+xsw_a4n b4n busn sel4 selb4 vdd vss summer_tg wn=4 wp=8
+xhold_a4n b4n selb4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * A2 BIT 3, 8 UNITS A SIDE
 xc_a3p0 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -178,8 +188,8 @@ xc_a3p4 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3p5 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3p6 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3p7 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a3p b3p busp sel3 selb3 vdd vss summer_tg wn=1 wp=2
-xsw_a3p_cm b3p vcm selb3 sel3 vdd vss summer_tg wn=1 wp=2
+xsw_a3p b3p busp sel3 selb3 vdd vss summer_tg wn=2 wp=4
+xhold_a3p b3p selb3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_a3n0 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n1 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n2 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -188,40 +198,40 @@ xc_a3n4 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n5 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n6 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n7 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a3n b3n busn sel3 selb3 vdd vss summer_tg wn=1 wp=2
-xsw_a3n_cm b3n vcm selb3 sel3 vdd vss summer_tg wn=1 wp=2
+xsw_a3n b3n busn sel3 selb3 vdd vss summer_tg wn=2 wp=4
+xhold_a3n b3n selb3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * A2 BIT 2, 4 UNITS A SIDE
 xc_a2p0 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2p1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2p2 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2p3 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a2p b2p busp sel2 selb2 vdd vss summer_tg wn=0.5 wp=1
-xsw_a2p_cm b2p vcm selb2 sel2 vdd vss summer_tg wn=0.5 wp=1
+xsw_a2p b2p busp sel2 selb2 vdd vss summer_tg wn=1 wp=2
+xhold_a2p b2p selb2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_a2n0 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n2 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n3 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a2n b2n busn sel2 selb2 vdd vss summer_tg wn=0.5 wp=1
-xsw_a2n_cm b2n vcm selb2 sel2 vdd vss summer_tg wn=0.5 wp=1
+xsw_a2n b2n busn sel2 selb2 vdd vss summer_tg wn=1 wp=2
+xhold_a2n b2n selb2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * A2 BIT 1, 2 UNITS A SIDE
 xc_a1p0 sump b1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a1p1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a1p b1p busp sel1 selb1 vdd vss summer_tg wn=0.42 wp=0.84
-xsw_a1p_cm b1p vcm selb1 sel1 vdd vss summer_tg wn=0.42 wp=0.84
+xsw_a1p b1p busp sel1 selb1 vdd vss summer_tg wn=0.5 wp=1
+xhold_a1p b1p selb1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_a1n0 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a1n1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xsw_a1n b1n busn sel1 selb1 vdd vss summer_tg wn=0.42 wp=0.84
-xsw_a1n_cm b1n vcm selb1 sel1 vdd vss summer_tg wn=0.42 wp=0.84
+xsw_a1n b1n busn sel1 selb1 vdd vss summer_tg wn=0.5 wp=1
+xhold_a1n b1n selb1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * A2 BIT 0, 1 UNIT A SIDE
 xc_a0p0 sump b0p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a0p b0p busp sel0 selb0 vdd vss summer_tg wn=0.42 wp=0.84
-xsw_a0p_cm b0p vcm selb0 sel0 vdd vss summer_tg wn=0.42 wp=0.84
+xhold_a0p b0p selb0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_a0n0 sumn b0n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a0n b0n busn sel0 selb0 vdd vss summer_tg wn=0.42 wp=0.84
-xsw_a0n_cm b0n vcm selb0 sel0 vdd vss summer_tg wn=0.42 wp=0.84
+xhold_a0n b0n selb0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PARASITICS
 * MIM bottom plate (metal 3) to substrate, about 6 % of the unit (0.75 fF),
@@ -245,6 +255,8 @@ cw_busp busp vss 6f
 cw_busn busn vss 6f
 cw_sp sp vss 4f
 cw_sn sn vss 4f
+cw_topp topp vss 2f
+cw_topn topn vss 2f
 * summing node: top plates of 47 units and the route to the comparators,
 * about 15 fF a side; it sets the threshold scale with the comparator gates
 cw_sump sump vss 15f
