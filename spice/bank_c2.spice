@@ -42,7 +42,7 @@ xc_3p4 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3p5 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3p6 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3p7 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_3p b3p vss 24f
 ct_3p t3p vss 10f
 xm_st3p_n t3p c3 topp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,7 +56,7 @@ xc_2p0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2p2 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2p3 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_2p b2p vss 12f
 ct_2p t2p vss 5f
 xm_st2p_n t2p c2 topp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,7 +68,7 @@ xm_sb2p_p b2p c2b busp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * term +c2 x1
 xc_1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_1p b1p vss 6f
 ct_1p t1p vss 2.5f
 xm_st1p_n t1p c1 topp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,7 +79,7 @@ xm_sb1p_p b1p c1b busp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * BIT 0, 1 UNIT, P SIDE
 * term +c2 x1
 xc_0p0 t0p b0p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_0p b0p vss 3f
 ct_0p t0p vss 1.5f
 xm_st0p_n t0p c0 topp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -113,7 +113,7 @@ xc_3n4 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3n5 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3n6 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_3n7 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_3n b3n vss 24f
 ct_3n t3n vss 10f
 xm_st3n_n t3n c3 topn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,7 +127,7 @@ xc_2n0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2n2 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_2n3 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_2n b2n vss 12f
 ct_2n t2n vss 5f
 xm_st2n_n t2n c2 topn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -139,7 +139,7 @@ xm_sb2n_p b2n c2b busn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * term +c2 x1
 xc_1n0 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_1n b1n vss 6f
 ct_1n t1n vss 2.5f
 xm_st1n_n t1n c1 topn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,7 +150,7 @@ xm_sb1n_p b1n c1b busn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * BIT 0, 1 UNIT, N SIDE
 * term +c2 x1
 xc_0n0 t0n b0n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* bottom plates about 6 %, top plates about 2 % of the bit
+* bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_0n b0n vss 3f
 ct_0n t0n vss 1.5f
 xm_st0n_n t0n c0 topn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
