@@ -77,11 +77,13 @@ xc_5p31 topp b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 * bottom plates about 6 % of the bit
 cb_5p b5p vss 30f
 * Select switches are twice the width that the bit alone would need,
-* because they sit in series with the bus switch. The hold switch is an
-* NMOS alone: it is slow near vcm at ss_cold but has no timing to meet.
+* because they sit in series with the bus switch. The hold switches are as
+* wide: a deselected bit's top plates follow the summing node in p2, so its
+* bottom plates must return to vcm within p2 like a driven bit.
 xm_s5p_n b5p g5 busp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_s5p_p b5p g5b busp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm_h5p b5p g5b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h5p_n b5p g5b vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_h5p_p b5p g5 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * BIT 4, 16 UNITS, P SIDE
 * term -g x2
@@ -105,7 +107,8 @@ xc_4p15 topp b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_4p b4p vss 15f
 xm_s4p_n b4p g4 busp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_s4p_p b4p g4b busp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_h4p b4p g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h4p_n b4p g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_h4p_p b4p g4 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * BIT 3, 8 UNITS, P SIDE
 * term -g x2
@@ -121,7 +124,8 @@ xc_3p7 topp b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_3p b3p vss 7.5f
 xm_s3p_n b3p g3 busp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_s3p_p b3p g3b busp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_h3p b3p g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h3p_n b3p g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_h3p_p b3p g3 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIT 2, 4 UNITS, P SIDE
 * term -g x2
@@ -133,7 +137,8 @@ xc_2p3 topp b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_2p b2p vss 3.75f
 xm_s2p_n b2p g2 busp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_s2p_p b2p g2b busp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_h2p b2p g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h2p_n b2p g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_h2p_p b2p g2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIT 1, 2 UNITS, P SIDE
 * term -g x2
@@ -143,7 +148,8 @@ xc_1p1 topp b1p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_1p b1p vss 1.88f
 xm_s1p_n b1p g1 busp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_s1p_p b1p g1b busp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_h1p b1p g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h1p_n b1p g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_h1p_p b1p g1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0, 1 UNIT, P SIDE
 * term -g x2
@@ -152,7 +158,8 @@ xc_0p0 topp b0p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_0p b0p vss 0.938f
 xm_s0p_n b0p g0 busp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s0p_p b0p g0b busp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_h0p b0p g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h0p_n b0p g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_h0p_p b0p g0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * TOP PLATES, N SIDE
 * the reset has all of p1, so it is half the width of the summing-node switch
@@ -208,11 +215,13 @@ xc_5n31 topn b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 * bottom plates about 6 % of the bit
 cb_5n b5n vss 30f
 * Select switches are twice the width that the bit alone would need,
-* because they sit in series with the bus switch. The hold switch is an
-* NMOS alone: it is slow near vcm at ss_cold but has no timing to meet.
+* because they sit in series with the bus switch. The hold switches are as
+* wide: a deselected bit's top plates follow the summing node in p2, so its
+* bottom plates must return to vcm within p2 like a driven bit.
 xm_s5n_n b5n g5 busn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_s5n_p b5n g5b busn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm_h5n b5n g5b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h5n_n b5n g5b vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_h5n_p b5n g5 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * BIT 4, 16 UNITS, N SIDE
 * term -g x2
@@ -236,7 +245,8 @@ xc_4n15 topn b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_4n b4n vss 15f
 xm_s4n_n b4n g4 busn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_s4n_p b4n g4b busn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_h4n b4n g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h4n_n b4n g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_h4n_p b4n g4 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * BIT 3, 8 UNITS, N SIDE
 * term -g x2
@@ -252,7 +262,8 @@ xc_3n7 topn b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_3n b3n vss 7.5f
 xm_s3n_n b3n g3 busn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_s3n_p b3n g3b busn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_h3n b3n g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h3n_n b3n g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_h3n_p b3n g3 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIT 2, 4 UNITS, N SIDE
 * term -g x2
@@ -264,7 +275,8 @@ xc_2n3 topn b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_2n b2n vss 3.75f
 xm_s2n_n b2n g2 busn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_s2n_p b2n g2b busn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_h2n b2n g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h2n_n b2n g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_h2n_p b2n g2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIT 1, 2 UNITS, N SIDE
 * term -g x2
@@ -274,7 +286,8 @@ xc_1n1 topn b1n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_1n b1n vss 1.88f
 xm_s1n_n b1n g1 busn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_s1n_p b1n g1b busn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_h1n b1n g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h1n_n b1n g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_h1n_p b1n g1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0, 1 UNIT, N SIDE
 * term -g x2
@@ -283,6 +296,7 @@ xc_0n0 topn b0n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 cb_0n b0n vss 0.938f
 xm_s0n_n b0n g0 busn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s0n_p b0n g0b busn vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm_h0n b0n g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_h0n_n b0n g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_h0n_p b0n g0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 .ends bank_g

@@ -140,8 +140,8 @@ xbus_n_cm busn vcm p2d p2db vdd vss summer_tg wn=4 wp=8
 
 * A2 BIT 4, 16 UNITS A SIDE
 * term +a2 x2, sign from the steering above. Select gates are 0.25 um of NMOS
-* a unit. Idle units sit on vcm in both phases through an NMOS alone, which
-* has no timing to meet.
+* a unit. Idle units sit on vcm in both phases through gates as wide, because
+* their top plates follow the summing node.
 xc_a4p0 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p1 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p2 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -159,7 +159,7 @@ xc_a4p13 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p14 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4p15 sump b4p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a4p b4p busp sel4 selb4 vdd vss summer_tg wn=4 wp=8
-xhold_a4p b4p selb4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a4p_cm b4p vcm selb4 sel4 vdd vss summer_tg wn=4 wp=8
 xc_a4n0 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n1 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n2 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -177,7 +177,7 @@ xc_a4n13 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n14 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a4n15 sumn b4n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a4n b4n busn sel4 selb4 vdd vss summer_tg wn=4 wp=8
-xhold_a4n b4n selb4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a4n_cm b4n vcm selb4 sel4 vdd vss summer_tg wn=4 wp=8
 
 * A2 BIT 3, 8 UNITS A SIDE
 xc_a3p0 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -189,7 +189,7 @@ xc_a3p5 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3p6 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3p7 sump b3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a3p b3p busp sel3 selb3 vdd vss summer_tg wn=2 wp=4
-xhold_a3p b3p selb3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a3p_cm b3p vcm selb3 sel3 vdd vss summer_tg wn=2 wp=4
 xc_a3n0 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n1 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n2 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -199,7 +199,7 @@ xc_a3n5 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n6 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a3n7 sumn b3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a3n b3n busn sel3 selb3 vdd vss summer_tg wn=2 wp=4
-xhold_a3n b3n selb3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a3n_cm b3n vcm selb3 sel3 vdd vss summer_tg wn=2 wp=4
 
 * A2 BIT 2, 4 UNITS A SIDE
 xc_a2p0 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -207,31 +207,31 @@ xc_a2p1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2p2 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2p3 sump b2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a2p b2p busp sel2 selb2 vdd vss summer_tg wn=1 wp=2
-xhold_a2p b2p selb2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a2p_cm b2p vcm selb2 sel2 vdd vss summer_tg wn=1 wp=2
 xc_a2n0 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n2 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a2n3 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a2n b2n busn sel2 selb2 vdd vss summer_tg wn=1 wp=2
-xhold_a2n b2n selb2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a2n_cm b2n vcm selb2 sel2 vdd vss summer_tg wn=1 wp=2
 
 * A2 BIT 1, 2 UNITS A SIDE
 xc_a1p0 sump b1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a1p1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a1p b1p busp sel1 selb1 vdd vss summer_tg wn=0.5 wp=1
-xhold_a1p b1p selb1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a1p_cm b1p vcm selb1 sel1 vdd vss summer_tg wn=0.5 wp=1
 xc_a1n0 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xc_a1n1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a1n b1n busn sel1 selb1 vdd vss summer_tg wn=0.5 wp=1
-xhold_a1n b1n selb1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a1n_cm b1n vcm selb1 sel1 vdd vss summer_tg wn=0.5 wp=1
 
 * A2 BIT 0, 1 UNIT A SIDE
 xc_a0p0 sump b0p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a0p b0p busp sel0 selb0 vdd vss summer_tg wn=0.42 wp=0.84
-xhold_a0p b0p selb0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a0p_cm b0p vcm selb0 sel0 vdd vss summer_tg wn=0.42 wp=0.84
 xc_a0n0 sumn b0n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsw_a0n b0n busn sel0 selb0 vdd vss summer_tg wn=0.42 wp=0.84
-xhold_a0n b0n selb0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_a0n_cm b0n vcm selb0 sel0 vdd vss summer_tg wn=0.42 wp=0.84
 
 * PARASITICS
 * MIM bottom plate (metal 3) to substrate, about 6 % of the unit (0.75 fF),
