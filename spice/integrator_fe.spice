@@ -1,6 +1,8 @@
-.subckt integrator_fe up un x2p x2n sump sumn outp outn vcm g5 g4 g3 g2 g1 g0 test clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss
+.subckt integrator_fe up un x2p x2n sump sumn gatep gaten outp outn vcm g5 g4 g3 g2 g1 g0 test clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss
 
-xota sumn sump outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota
+* The OTA gates (gatep, gaten) are pins of their own, joined to the summing
+* nodes one level up, so a loop-gain probe can break the loop between them.
+xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota
 xbank sump sumn x2p x2n vcm g5 g4 g3 g2 g1 g0 p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss bank_g
 
 * TEST AND CLEAR DECODE

@@ -1,36 +1,41 @@
-.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss
-* In p1 the flying CMFB caps and the hold capacitors sit on the outputs, and in
-* p2 the flying caps are recharged. Both integrators take p1 here, because in
-* p1 both outputs are lightly loaded (only the summer) at a high feedback factor.
+.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20
+* Sizes are those of the first integrator (scale = 1). The second integrator
+* takes scale = 0.5, every width and capacitor in proportion, for half the
+* current and gm against its lighter load. hold is the side of each hold
+* capacitor in um.
+* In p1 the flying CMFB caps and the hold capacitors sit on the outputs, and
+* in p2 the flying caps are recharged.
 
 * INPUT PAIR
-* about 350 uA each; wide for a gm/Id near 16, so gm is about 5.5 mS
+* about 385 uA each at a gm/Id near 16, so gm is about 6 mS
 * L = 0.3 keeps their output conductance off the folding node
-xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.3 ad=20.88 as=20.88 pd=144.6 ps=144.6
-xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.3 ad=20.88 as=20.88 pd=144.6 ps=144.6
-* 700 uA, 70 bias units
-xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=560 l=1 ad=162.4 as=162.4 pd=1121 ps=1121
+xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
+xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
+* 770 uA, 77 bias units
+xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={616*scale} l=1 ad={178.6*scale} as={178.6*scale} pd={1233*scale} ps={1233*scale}
 
 * PMOS SOURCES AND CASCODES
-* 515 uA each, 50 bias units; L = 1 for output resistance at 0.25 V of drop
-xm_top_a fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 ad=232 as=232 pd=1601 ps=1601
-xm_top_b fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 ad=232 as=232 pd=1601 ps=1601
+* 550 uA each, 55 bias units; L = 1 for output resistance at 0.25 V of drop.
+* Each is two devices, because the kit's models stop at about 1000 um.
+xm_top_a1 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
+xm_top_a2 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
+xm_top_b1 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
+xm_top_b2 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
 * about 165 uA; the folding node is the non-dominant pole, so no longer than
 * the gain needs
-xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
+xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
 
 * NMOS CASCODES AND SINKS
-xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.24 pd=112.6 ps=112.6
-xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.24 pd=112.6 ps=112.6
+xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
+xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
 * about 165 uA: 10 bias units fixed on vbn and 4 steered by the CMFB, which
 * keeps the gate load on cmfb small enough for the flying caps to move it
-* quickly. The split was trimmed in a clocked transient so that the output
-* common mode sits within about 20 mV of vcm.
-xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* quickly
+xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
+xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
+xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
+xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
 
 * LOCAL CLOCK COMPLEMENTS
 xm_i1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,14 +45,14 @@ xm_i2p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * SWITCHED-CAPACITOR CMFB
 * The output common mode settles where each sense cap holds vcm - vbn.
-xc_sense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc_sense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc_fly_p fly_p_o fly_p_c sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc_fly_n fly_n_o fly_n_c sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xc_sense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
+xc_sense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
+xc_fly_p fly_p_o fly_p_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
+xc_fly_n fly_n_o fly_n_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
 * bottom plates to substrate, about 6 % of each cap
-cpar_sense cmfb vss 12f
-cpar_fly_p fly_p_c vss 6f
-cpar_fly_n fly_n_c vss 6f
+cpar_sense cmfb vss {12f*scale}
+cpar_fly_p fly_p_c vss {6f*scale}
+cpar_fly_n fly_n_c vss {6f*scale}
 * flying caps across the outputs and the control line in p1
 xm_fpo_n outp p1 fly_p_o vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_fpo_p outp p1b fly_p_o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,8 +73,8 @@ xm_rnc vbn p2 fly_n_c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.
 * the loop would cross over close to the folding pole. These caps load the
 * outputs in p1 only and keep the last held voltage while disconnected. Their
 * bottom plates are on vss, so they need no separate parasitic estimate.
-xc_hold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-xc_hold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+xc_hold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w={hold} l={hold}
+xc_hold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w={hold} l={hold}
 xm_hp_n outp p1 hold_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_hp_p outp p1b hold_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_hn_n outn p1 hold_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
