@@ -1,8 +1,8 @@
-.subckt integrator_be x1p x1n outp outn vcm c3 c2 c1 c0 clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss
+.subckt integrator_be x1p x1n sump sumn gatep gaten outp outn vcm c3 c2 c1 c0 clear p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss
 
 * The second integrator integrates in p1 with only the summer on x2, so its
 * OTA takes the hold capacitors in p1 like the first one.
-xota sumn sump outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota
+xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.5 hold=10
 xbank sump sumn x1p x1n vcm c3 c2 c1 c0 p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss bank_c2
 
 * CLEAR DECODE
