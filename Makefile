@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test pytest signoff loop loop-small testmode bench
+.PHONY: all test pytest signoff loop loop-small testmode bench layout
 
 all: loop
 
@@ -25,8 +25,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# First integrator, drawn from the kit's device generators
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build
+	$(MAGIC) layout/integrator_fe.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep '^integrator_fe:' build/layout.log
+
 # SIGNOFF FAIL and SIGNOFF ERROR exit non-zero and stop make
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -53,9 +53,6 @@ xc_5p28 t5p b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p29 t5p b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p30 t5p b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p31 t5p b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_5p b5p vss 30f
-ct_5p t5p vss 16f
 xm_tr5p_n t5p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tr5p_p t5p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_ts5p_n t5p top5 sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -97,9 +94,6 @@ xc_5n28 t5n b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n29 t5n b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n30 t5n b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n31 t5n b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_5n b5n vss 30f
-ct_5n t5n vss 16f
 xm_tr5n_n t5n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tr5n_p t5n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_ts5n_n t5n top5 sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -139,9 +133,6 @@ xc_4p12 t4p b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p13 t4p b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p14 t4p b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p15 t4p b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_4p b4p vss 15f
-ct_4p t4p vss 8.5f
 xm_tr4p_n t4p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_tr4p_p t4p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ts4p_n t4p top4 sump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -167,9 +158,6 @@ xc_4n12 t4n b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n13 t4n b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n14 t4n b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n15 t4n b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_4n b4n vss 15f
-ct_4n t4n vss 8.5f
 xm_tr4n_n t4n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_tr4n_p t4n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ts4n_n t4n top4 sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -201,9 +189,6 @@ xc_3p4 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p5 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p6 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p7 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_3p b3p vss 7.5f
-ct_3p t3p vss 4.75f
 xm_tr3p_n t3p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_tr3p_p t3p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_ts3p_n t3p top3 sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -221,9 +206,6 @@ xc_3n4 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n5 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n6 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n7 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_3n b3n vss 7.5f
-ct_3n t3n vss 4.75f
 xm_tr3n_n t3n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_tr3n_p t3n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_ts3n_n t3n top3 sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -251,9 +233,6 @@ xc_2p0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p2 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p3 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_2p b2p vss 3.75f
-ct_2p t2p vss 2.88f
 xm_tr2p_n t2p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tr2p_p t2p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ts2p_n t2p top2 sump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -267,9 +246,6 @@ xc_2n0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n2 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n3 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_2n b2n vss 3.75f
-ct_2n t2n vss 2.88f
 xm_tr2n_n t2n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tr2n_p t2n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ts2n_n t2n top2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -295,9 +271,6 @@ xm_drv1_pi bot1 bot1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * term -g x2
 xc_1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_1p b1p vss 1.88f
-ct_1p t1p vss 1.94f
 xm_tr1p_n t1p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_tr1p_p t1p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ts1p_n t1p top1 sump vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -309,9 +282,6 @@ xm_bd1p_p b1p bot1b x2p vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=
 * term -g x2
 xc_1n0 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_1n b1n vss 1.88f
-ct_1n t1n vss 1.94f
 xm_tr1n_n t1n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_tr1n_p t1n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ts1n_n t1n top1 sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -336,9 +306,6 @@ xm_drv0_ni bot0 bot0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xm_drv0_pi bot0 bot0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * term -g x2
 xc_0p0 t0p b0p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_0p b0p vss 0.938f
-ct_0p t0p vss 1.47f
 xm_tr0p_n t0p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tr0p_p t0p p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_ts0p_n t0p top0 sump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -349,9 +316,6 @@ xm_bd0p_n b0p bot0 x2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 xm_bd0p_p b0p bot0b x2p vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * term -g x2
 xc_0n0 t0n b0n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 % of the bit
-cb_0n b0n vss 0.938f
-ct_0n t0n vss 1.47f
 xm_tr0n_n t0n p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tr0n_p t0n p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_ts0n_n t0n top0 sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,6 +3,12 @@
 * The second integrator integrates in p1 with only the summer on x2, so its
 * OTA takes the hold capacitors in p1 like the first one.
 xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.5 hold=10
+* Bottom plates of the OTA's CMFB capacitors, about 6 % of each. They sit on
+* nodes inside xota because ota holds no estimates of its own (it is drawn
+* and extracted in the first integrator).
+cpar_sense xota.cmfb vss 6f
+cpar_fly_p xota.fly_p_c vss 3f
+cpar_fly_n xota.fly_n_c vss 3f
 xbank sump sumn x1p x1n vcm c3 c2 c1 c0 p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss bank_c2
 
 * CLEAR DECODE

@@ -49,10 +49,8 @@ xc_sense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqr
 xc_sense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
 xc_fly_p fly_p_o fly_p_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
 xc_fly_n fly_n_o fly_n_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
-* bottom plates to substrate, about 6 % of each cap
-cpar_sense cmfb vss {12f*scale}
-cpar_fly_p fly_p_c vss {6f*scale}
-cpar_fly_n fly_n_c vss {6f*scale}
+* Their bottom-plate loads are estimated where the OTA stays a schematic
+* (integrator_be), because the first integrator's OTA is drawn and extracted.
 * flying caps across the outputs and the control line in p1
 xm_fpo_n outp p1 fly_p_o vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_fpo_p outp p1b fly_p_o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,827 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator_fe.tcl
+# Writes build/layout/integrator_fe.gds. LAYOUT_DRC=1 also runs Magic's full rules.
+
+# Magic exits with status 0 after a script error, so the script runs itself
+# inside catch to fail make.
+if {![info exists building]} {
+    set building 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "integrator_fe layout: $message"
+        exit 1
+    }
+    exit 0
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir [file join $out gen]
+addpath [file join $out gen]
+crashbackups stop
+drc off
+snap internal
+
+# GEOMETRY
+proc U {x} { return [expr {int(round($x * 200.0))}] }
+proc um {n} { return [expr {$n / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [U $x1] [U $y1] [U $x2] [U $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# ROUTING RULES (um)
+set track_width 0.4
+set track_pitch 0.8
+set stub_width 0.2
+set fet_margin 0.6
+set mim_margin 1.25         ;# capm.11 keeps other metal3 1.34 um from a MIM
+set device_gap 0.6
+set mim_pitch 5.7           ;# unit pitch, from capm.11 between neighbouring plates
+set mim_gap 1.6
+set row_gap 0.6
+
+# Nets that get an empty track or trunk on each side
+set quiet {sump sumn gatep gaten}
+
+# KIT DEVICES
+# Each generator cell is saved once so that its shapes can be read back for
+# the pin positions.
+array set cell_of {}
+array set shapes {}
+
+proc read_mag {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [um $x1] [um $y1] [um $x2] [um $y2]]
+        }
+    }
+    return $layers
+}
+
+proc layer_rects {layers names} {
+    set result {}
+    foreach name $names {
+        if {[dict exists $layers $name]} { lappend result {*}[dict get $layers $name] }
+    }
+    return $result
+}
+
+proc device_cell {model args} {
+    global cell_of shapes out
+    set key "$model $args"
+    if {[info exists cell_of($key)]} { return $cell_of($key) }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    load $name
+    save [file join $out gen $name]
+    set shapes($name) [read_mag [file join $out gen $name.mag]]
+    set cell_of($key) $name
+    return $name
+}
+
+# Gate contacts only on top, so that drains and sources can leave downwards.
+# Fingers shorter than 0.26 um force alternating contacts, so such devices
+# are drawn with one finger.
+proc fet_cell {model w l nf} {
+    set finger [expr {$w / double($nf)}]
+    return [device_cell $model w $finger l $l nf $nf guard 1 topc 1 botc 0 \
+        full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0]
+}
+
+proc mim_cell {side} {
+    return [device_cell cap_mim_m3_1 w $side l $side]
+}
+
+proc fet_geometry {name} {
+    global shapes
+    set layers $shapes($name)
+    set strips {}
+    foreach r [lsort -real -index 0 [layer_rects $layers {ndiffc pdiffc}]] {
+        lassign $r x1 y1 x2 y2
+        lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    set gates {}
+    foreach r [lsort -real -index 0 [layer_rects $layers {polycont}]] {
+        lassign $r x1 y1 x2 y2
+        lappend gates [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    set ring [bounds [layer_rects $layers {locali psubdiffcont nsubdiffcont}]]
+    set well {}
+    if {[dict exists $layers nwell]} { set well [bounds [dict get $layers nwell]] }
+    return [dict create strips $strips gates $gates ring $ring well $well]
+}
+
+proc mim_geometry {name} {
+    global shapes
+    set layers $shapes($name)
+    lassign [lindex [dict get $layers mimcapcontact] 0] x1 y1 x2 y2
+    set top [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}]]
+    lassign [lindex [dict get $layers via3] 0] x1 y1 x2 y2
+    set bottom [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set plate [bounds [dict get $layers metal3]]
+    lassign [bounds [dict get $layers metal4]] x1 y1 x2 y2
+    return [dict create top $top bottom $bottom plate $plate metal4 [list $x1 $x2] \
+        pad_top [expr {$y2 - 0.2}]]
+}
+
+# ROWS
+# Rows are stacked bottom up, each with a channel of metal3 tracks below it.
+# In a FET row every device keeps its own tap ring; drains, sources and taps
+# drop to the channel below on metal2 and gates rise to the channel above. In
+# a MIM row both plates drop to the channel below on metal4. A track whose net
+# also appears elsewhere ends on a metal4 trunk in the bus at the left edge.
+set rows {}
+
+proc fet_row {name body devices} {
+    global rows
+    set items {}
+    foreach line [split $devices \n] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        lassign $line inst model w l nf d g s
+        lappend items [dict create inst $inst model $model w $w l $l nf $nf d $d g $g s $s]
+    }
+    lappend rows [dict create name $name kind FET body $body items $items]
+}
+
+proc mim_row {name side units} {
+    global rows
+    lappend rows [dict create name $name kind MIM side $side items $units]
+}
+
+proc place_rows {} {
+    global rows device_gap mim_pitch mim_gap
+    set placed {}
+    foreach row $rows {
+        set x 0.0
+        set height 0
+        set items {}
+        if {[dict get $row kind] eq "MIM"} {
+            foreach unit [dict get $row items] {
+                lassign $unit inst side top bottom
+                set cell [mim_cell $side]
+                set g [mim_geometry $cell]
+                lassign [dict get $g plate] px1 py1 px2 py2
+                set pitch [expr {$side < 3 ? $mim_pitch : $px2 - $px1 + $mim_gap}]
+                lappend items [dict create inst $inst cell $cell x [expr {$x - $px1}] \
+                    dy [expr {-$py1}] geometry $g top $top bottom $bottom]
+                set height [expr {max($height, $py2 - $py1)}]
+                set x [expr {$x + $pitch}]
+            }
+        } else {
+            foreach device [dict get $row items] {
+                set cell [fet_cell [dict get $device model] [dict get $device w] \
+                    [dict get $device l] [dict get $device nf]]
+                set g [fet_geometry $cell]
+                lassign [dict get $g ring] rx1 ry1 rx2 ry2
+                dict set device cell $cell
+                dict set device geometry $g
+                dict set device x [expr {$x - $rx1}]
+                dict set device dy [expr {-$ry1}]
+                lappend items $device
+                set height [expr {max($height, $ry2 - $ry1)}]
+                set x [expr {$x + ($rx2 - $rx1) + $device_gap}]
+            }
+        }
+        dict set row items $items
+        dict set row height $height
+        dict set row width $x
+        lappend placed $row
+    }
+    set rows $placed
+}
+
+# Pins as {net x y side kind}, y above the row baseline
+proc row_pins {row} {
+    set pins {}
+    foreach item [dict get $row items] {
+        set g [dict get $item geometry]
+        set x [dict get $item x]
+        set dy [dict get $item dy]
+        if {[dict get $row kind] eq "MIM"} {
+            set side [dict get $row side]
+            lassign [dict get $g top] tx ty
+            if {$side eq "up"} { set ty [dict get $g pad_top] }
+            lassign [dict get $g bottom] bx by
+            lappend pins [list [dict get $item top] [expr {$x + $tx}] [expr {$dy + $ty}] $side plate]
+            lappend pins [list [dict get $item bottom] [expr {$x + $bx}] [expr {$dy + $by}] $side plate]
+            continue
+        }
+        set index 0
+        foreach strip [dict get $g strips] {
+            lassign $strip sx sy1 sy2
+            set net [expr {$index % 2 == 0 ? [dict get $item d] : [dict get $item s]}]
+            lappend pins [list $net [expr {$x + $sx}] [expr {$dy + $sy1 + 0.13}] down strip]
+            incr index
+        }
+        foreach gate [dict get $g gates] {
+            lassign $gate gx gy
+            lappend pins [list [dict get $item g] [expr {$x + $gx}] [expr {$dy + $gy}] up gate]
+        }
+        lassign [dict get $g ring] rx1 ry1 rx2 ry2
+        lappend pins [list [dict get $row body] [expr {$x + $rx1 + 0.085}] \
+            [expr {$dy + $ry1 + 0.085}] down tap]
+    }
+    return $pins
+}
+
+# TRACK ASSIGNMENT
+# First fit by left end. A quiet net takes a slot of its own between two
+# empty ones.
+proc pack {intervals} {
+    global quiet
+    set ends {}
+    set slot_of [dict create]
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net left right
+        if {[lsearch -exact $quiet $net] >= 0} {
+            lappend ends 1e12
+            dict set slot_of $net [llength $ends]
+            lappend ends 1e12 1e12
+            continue
+        }
+        set chosen -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 0.5 <= $left} { set chosen $k; break }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $right
+        } else {
+            lset ends $chosen $right
+        }
+        dict set slot_of $net $chosen
+    }
+    return [list $slot_of [llength $ends]]
+}
+
+proc row_margin {row} {
+    global fet_margin mim_margin
+    if {[dict get $row kind] eq "MIM"} { return $mim_margin }
+    return $fet_margin
+}
+
+# Channel c lies under row c. Its lower tracks take the gates rising from
+# row c-1 and its upper tracks the pins dropping from row c, so stubs from
+# above and below never meet.
+proc route {ports} {
+    global rows track_width track_pitch row_gap quiet
+    set count [llength $rows]
+
+    # pins by channel and group
+    set groups [dict create]
+    set uses [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        foreach pin [row_pins [lindex $rows $r]] {
+            lassign $pin net x y side kind
+            if {$side eq "down"} { set key "$r high" } else { set key "[expr {$r + 1}] low" }
+            dict lappend groups $key [list $net $x $y $r $kind]
+            dict set uses $net $key 1
+        }
+    }
+
+    # Nets seen in more than one place are joined by a vertical metal4 trunk
+    # near the middle of their pins. Over a MIM row a trunk must run in a gap
+    # between the plates' metal4. Unused ports, and nets that find no room,
+    # go to the bus at the left edge.
+    set blocked [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lindex $rows $r]
+        if {[dict get $row kind] ne "MIM"} { continue }
+        set spans {}
+        foreach item [dict get $row items] {
+            lassign [dict get $item geometry metal4] a b
+            lappend spans [list [expr {[dict get $item x] + $a - 0.5}] [expr {[dict get $item x] + $b + 0.5}]]
+        }
+        dict set blocked $r $spans
+    }
+    set trunk_nets [dict create]
+    set placed_trunks {}
+    set pin_x [dict create]
+    dict for {key pins} $groups {
+        foreach pin $pins { dict lappend pin_x [lindex $pin 0] [lindex $pin 1] }
+    }
+    set width 0
+    foreach row $rows { set width [expr {max($width, [dict get $row width])}] }
+    dict for {net keys} $uses {
+        if {[dict size $keys] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+        set channels [lsort -integer -unique [lmap key [dict keys $keys] {lindex $key 0}]]
+        set first [lindex $channels 0]
+        set last [lindex $channels end]
+        set xs [lsort -real [dict get $pin_x $net]]
+        set home [lindex $xs [expr {[llength $xs] / 2}]]
+        set chosen ""
+        for {set step 0} {$step < 2 * $width / 0.05} {incr step} {
+            set x [expr {$home + 0.05 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$x < 0.4 || $x > $width} { continue }
+            set free 1
+            for {set r $first} {$r < $last && $free} {incr r} {
+                if {![dict exists $blocked $r]} { continue }
+                foreach span [dict get $blocked $r] {
+                    if {$x > [lindex $span 0] - 0.2 && $x < [lindex $span 1] + 0.2} { set free 0; break }
+                }
+            }
+            foreach other $placed_trunks {
+                if {!$free} { break }
+                lassign $other ox a b onet
+                set gap [expr {[lsearch -exact $quiet $net] >= 0 || [lsearch -exact $quiet $onet] >= 0 ? 2.0 : 0.8}]
+                if {abs($x - $ox) < $gap && $first <= $b && $last >= $a} { set free 0 }
+            }
+            if {$free} { set chosen $x; break }
+        }
+        if {$chosen eq ""} {
+            dict set trunk_nets $net bus
+        } else {
+            lappend placed_trunks [list $chosen $first $last $net]
+            dict set trunk_nets $net $chosen
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $trunk_nets $net]} { dict set trunk_nets $net bus }
+    }
+
+    # tracks
+    set tracks {}
+    set slots [dict create]
+    for {set c 0} {$c <= $count} {incr c} {
+        set base 0
+        foreach group {low high} {
+            set key "$c $group"
+            set spans [dict create]
+            if {[dict exists $groups $key]} {
+                foreach pin [dict get $groups $key] {
+                    lassign $pin net x
+                    if {[dict exists $spans $net]} {
+                        lassign [dict get $spans $net] left right
+                        dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+                    } else {
+                        dict set spans $net [list $x $x]
+                    }
+                }
+            }
+            set intervals {}
+            dict for {net span} $spans {
+                lassign $span left right
+                if {[dict exists $trunk_nets $net]} {
+                    set trunk [dict get $trunk_nets $net]
+                    if {$trunk eq "bus"} {
+                        set left -1e6
+                    } else {
+                        set left [expr {min($left, $trunk)}]
+                        set right [expr {max($right, $trunk)}]
+                    }
+                } elseif {$left == $right} {
+                    error "net $net has a single pin"
+                }
+                dict set spans $net [list $left $right]
+                lappend intervals [list $net [expr {$left - 0.2}] [expr {$right + 0.2}]]
+            }
+            lassign [pack $intervals] slot_of used
+            dict for {net slot} $slot_of {
+                set trunk [expr {[dict exists $trunk_nets $net] ? [dict get $trunk_nets $net] : "none"}]
+                dict set slots "$key $net" [expr {$base + $slot}]
+                lappend tracks [list $c $net [expr {$base + $slot}] {*}[dict get $spans $net] $trunk]
+            }
+            incr base $used
+        }
+        dict set slots "count $c" $base
+    }
+
+    # heights, bottom up
+    set y 0.0
+    set channel_y {}
+    set placed {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set below [expr {$c > 0 ? [row_margin [lindex $rows [expr {$c - 1}]]] : $row_gap}]
+        set above [expr {$c < $count ? [row_margin [lindex $rows $c]] : $row_gap}]
+        set n [dict get $slots "count $c"]
+        set first [expr {$y + $below + $track_width / 2.0}]
+        lappend channel_y $first
+        if {$n > 0} {
+            set y [expr {$first + ($n - 1) * $track_pitch + $track_width / 2.0 + $above}]
+        } else {
+            set y [expr {$y + $below + $above}]
+        }
+        if {$c < $count} {
+            set row [lindex $rows $c]
+            dict set row y $y
+            lappend placed $row
+            set y [expr {$y + [dict get $row height]}]
+        }
+    }
+    set rows $placed
+    return [dict create groups $groups slots $slots tracks $tracks channel_y $channel_y \
+        trunk_nets $trunk_nets height $y]
+}
+
+proc trunk_x {column} { return [expr {0.8 + $column * $::track_pitch}] }
+
+# DRAWING
+proc draw {plan ports} {
+    global rows track_pitch stub_width
+    set channel_y [dict get $plan channel_y]
+    set slots [dict get $plan slots]
+    set trunk_nets [dict get $plan trunk_nets]
+    set top [dict get $plan height]
+
+    # trunk spans; a port with no pin gets a short spare trunk above the rows
+    set spans [dict create]
+    set local_trunks [dict create]
+    foreach track [dict get $plan tracks] {
+        lassign $track c net slot left right trunk
+        if {$trunk eq "none"} { continue }
+        if {$trunk ne "bus"} {
+            set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
+            dict lappend local_trunks $net [list $trunk $y]
+            continue
+        }
+        set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] y1 y2
+            dict set spans $net [list [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
+        } else {
+            dict set spans $net [list $y $y]
+        }
+    }
+    set intervals {}
+    dict for {net flag} $trunk_nets {
+        if {$flag ne "bus"} { continue }
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list [expr {$top + 1.0}] [expr {$top + 3.0}]]
+        }
+        lassign [dict get $spans $net] y1 y2
+        if {$y2 - $y1 < 2.0} {
+            set y2 [expr {$y1 + 2.0}]
+            dict set spans $net [list $y1 $y2]
+        }
+        lappend intervals [list $net [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+    }
+    lassign [pack $intervals] column_of columns
+    set xoff [expr {[trunk_x $columns] + 1.0}]
+
+    # devices and n-wells
+    foreach row $rows {
+        set y [dict get $row y]
+        set wells {}
+        foreach item [dict get $row items] {
+            set x [expr {[dict get $item x] + $xoff}]
+            set dy [expr {$y + [dict get $item dy]}]
+            box values 0 0 0 0
+            getcell [dict get $item cell] child 0 0 parent [U $x] [U $dy]
+            identify [dict get $item inst]
+            if {[dict get $row kind] eq "FET"} {
+                set well [dict get [dict get $item geometry] well]
+                if {$well ne {}} {
+                    lassign $well a b c d
+                    lappend wells [list [expr {$x + $a}] [expr {$dy + $b}] [expr {$x + $c}] [expr {$dy + $d}]]
+                }
+            }
+        }
+        if {$wells ne {}} { rect nwell {*}[bounds $wells] }
+    }
+
+    # stubs
+    dict for {key pins} [dict get $plan groups] {
+        lassign $key c group
+        foreach pin $pins {
+            lassign $pin net x y r kind
+            set x [expr {$x + $xoff}]
+            set y [expr {$y + [dict get [lindex $rows $r] y]}]
+            set ty [expr {[lindex $channel_y $c] + [dict get $slots "$key $net"] * $track_pitch}]
+            if {$kind eq "plate"} {
+                rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
+                square via3 $x $ty 0.32
+                continue
+            }
+            switch $kind {
+                tap {
+                    square viali $x $y 0.17
+                    square metal1 $x $y 0.32
+                }
+                gate {
+                    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                }
+                strip {
+                    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+                }
+            }
+            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            square via1 $x $y 0.26
+            set h [expr {$stub_width / 2.0}]
+            rect metal2 [expr {$x - $h}] [expr {min($y, $ty)}] [expr {$x + $h}] [expr {max($y, $ty)}]
+            rect metal2 [expr {$x - 0.17}] [expr {$ty - 0.22}] [expr {$x + 0.17}] [expr {$ty + 0.22}]
+            square via2 $x $ty 0.34
+        }
+    }
+
+    # tracks
+    foreach track [dict get $plan tracks] {
+        lassign $track c net slot left right trunk
+        set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
+        set x2 [expr {$right + $xoff + 0.2}]
+        set x1 [expr {$left + $xoff - 0.2}]
+        if {$trunk eq "bus"} {
+            set tx [trunk_x [dict get $column_of $net]]
+            set x1 [expr {$tx - 0.2}]
+            square via3 $tx $y 0.32
+        } elseif {$trunk ne "none"} {
+            square via3 [expr {$trunk + $xoff}] $y 0.32
+        }
+        set x2 [expr {max($x2, $x1 + 0.8)}]
+        rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    }
+
+    # trunks among the rows
+    dict for {net points} $local_trunks {
+        set x [expr {[lindex $points 0 0] + $xoff}]
+        set ys [lsort -real [lmap point $points {lindex $point 1}]]
+        set y1 [expr {[lindex $ys 0] - 0.2}]
+        set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
+        rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        if {[lsearch -exact $ports $net] >= 0} {
+            box values [U [expr {$x - 0.2}]] [U $y1] [U [expr {$x + 0.2}]] [U [expr {$y1 + 0.4}]]
+            label $net c metal4
+        }
+    }
+
+    # bus trunks and port labels
+    dict for {net column} $column_of {
+        lassign [dict get $spans $net] y1 y2
+        set tx [trunk_x $column]
+        rect metal4 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y2 + 0.2}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            box values [U [expr {$tx - 0.2}]] [U [expr {$y2 - 0.6}]] [U [expr {$tx + 0.2}]] [U [expr {$y2 - 0.2}]]
+            label $net c metal4
+        }
+    }
+    return $xoff
+}
+
+# PORTS
+set ports {up un x2p x2n sump sumn gatep gaten outp outn vcm g5 g4 g3 g2 g1 g0 test clear
+    p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd vss}
+
+# CMFB AND HOLD CAPACITORS
+mim_row ota_caps up {
+    {sense_p 6.92 outp cmfb}
+    {fly_p   6.92 fly_p_o fly_p_c}
+    {hold_p  20   hold_p vss}
+    {hold_n  20   hold_n vss}
+    {fly_n   6.92 fly_n_o fly_n_c}
+    {sense_n 6.92 outn cmfb}
+}
+
+# OTA CORE
+# Input pair as ABBA halves between the two halves of the tail. The OTA's own
+# clock complements are ota_p1b and ota_p2b, apart from the p1b and p2b pins.
+fet_row ota_n vss {
+    tail_a   nfet_01v8     308 1    14  tail vbn vss
+    inp_a    nfet_01v8_lvt 40  0.3  2   fold_a gaten tail
+    inn_a    nfet_01v8_lvt 40  0.3  2   fold_b gatep tail
+    inn_b    nfet_01v8_lvt 40  0.3  2   fold_b gatep tail
+    inp_b    nfet_01v8_lvt 40  0.3  2   fold_a gaten tail
+    tail_b   nfet_01v8     308 1    14  tail vbn vss
+    sink_a   nfet_01v8     80  1    4   sink_a vbn vss
+    cm_a     nfet_01v8     32  1    2   sink_a cmfb vss
+    nc_a     nfet_01v8     56  0.35 4   outn vbnc sink_a
+    nc_b     nfet_01v8     56  0.35 4   outp vbnc sink_b
+    cm_b     nfet_01v8     32  1    2   sink_b cmfb vss
+    sink_b   nfet_01v8     80  1    4   sink_b vbn vss
+}
+fet_row ota_p vdd {
+    top_a1   pfet_01v8     440 1    20  fold_a vbp vdd
+    top_b1   pfet_01v8     440 1    20  fold_b vbp vdd
+    top_b2   pfet_01v8     440 1    20  fold_b vbp vdd
+    top_a2   pfet_01v8     440 1    20  fold_a vbp vdd
+}
+
+# CMFB, HOLD AND INPUT SWITCHES
+fet_row switch_n vss {
+    i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
+    i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
+    fpo_n    nfet_01v8_lvt 0.5  0.15 1  outp p1 fly_p_o
+    rpo_n    nfet_01v8_lvt 0.5  0.15 1  vcm p2 fly_p_o
+    fpc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_p_c
+    rpc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_p_c
+    rnc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_n_c
+    fnc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_n_c
+    rno_n    nfet_01v8_lvt 0.5  0.15 1  vcm p2 fly_n_o
+    fno_n    nfet_01v8_lvt 0.5  0.15 1  outn p1 fly_n_o
+    hp_n     nfet_01v8_lvt 10   0.15 1  outp p1 hold_p
+    hn_n     nfet_01v8_lvt 10   0.15 1  outn p1 hold_n
+    clrp_n   nfet_01v8_lvt 2    0.15 1  sump clear outp
+    clrn_n   nfet_01v8_lvt 2    0.15 1  sumn clear outn
+    strp_n   nfet_01v8_lvt 4    0.15 1  cs_tp p1e vcm
+    stsp_n   nfet_01v8_lvt 8    0.15 1  cs_tp p2 sump
+    sbip_n   nfet_01v8_lvt 8    0.15 1  cs_bp smp up
+    sbrp_n   nfet_01v8_lvt 8    0.15 1  cs_bp p2d vcm
+    sbhp_n   nfet_01v8_lvt 2    0.15 1  cs_bp hld vcm
+    strn_n   nfet_01v8_lvt 4    0.15 1  cs_tn p1e vcm
+    stsn_n   nfet_01v8_lvt 8    0.15 1  cs_tn p2 sumn
+    sbin_n   nfet_01v8_lvt 8    0.15 1  cs_bn smp un
+    sbrn_n   nfet_01v8_lvt 8    0.15 1  cs_bn p2d vcm
+    sbhn_n   nfet_01v8_lvt 2    0.15 1  cs_bn hld vcm
+}
+fet_row switch_p vdd {
+    i1p      pfet_01v8     2    0.15 1  ota_p1b p1 vdd
+    i2p      pfet_01v8     2    0.15 1  ota_p2b p2 vdd
+    pc_a     pfet_01v8     90   0.5  4  outn vbpc fold_a
+    pc_b     pfet_01v8     90   0.5  4  outp vbpc fold_b
+    fpo_p    pfet_01v8_lvt 1    0.35 1  outp ota_p1b fly_p_o
+    rpo_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_p_o
+    rno_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_n_o
+    fno_p    pfet_01v8_lvt 1    0.35 1  outn ota_p1b fly_n_o
+    hp_p     pfet_01v8_lvt 20   0.35 2  outp ota_p1b hold_p
+    hn_p     pfet_01v8_lvt 20   0.35 2  outn ota_p1b hold_n
+    clrp_p   pfet_01v8_lvt 4    0.35 1  sump clearb outp
+    clrn_p   pfet_01v8_lvt 4    0.35 1  sumn clearb outn
+    strp_p   pfet_01v8_lvt 8    0.35 1  cs_tp p1eb vcm
+    stsp_p   pfet_01v8_lvt 16   0.35 2  cs_tp p2b sump
+    sbip_p   pfet_01v8_lvt 16   0.35 2  cs_bp smpb up
+    sbrp_p   pfet_01v8_lvt 16   0.35 2  cs_bp p2db vcm
+    sbhp_p   pfet_01v8_lvt 4    0.35 1  cs_bp hldb vcm
+    strn_p   pfet_01v8_lvt 8    0.35 1  cs_tn p1eb vcm
+    stsn_p   pfet_01v8_lvt 16   0.35 2  cs_tn p2b sumn
+    sbin_p   pfet_01v8_lvt 16   0.35 2  cs_bn smpb un
+    sbrn_p   pfet_01v8_lvt 16   0.35 2  cs_bn p2db vcm
+    sbhn_p   pfet_01v8_lvt 4    0.35 1  cs_bn hldb vcm
+}
+
+# DECODE AND BANK SELECT LOGIC
+set decode_n {
+    testi_n  nfet_01v8 0.42 0.15 1  testb test vss
+    cleari_n nfet_01v8 0.42 0.15 1  clearb clear vss
+    smp_na   nfet_01v8 1    0.15 1  smpb p1d smp_m
+    smp_nb   nfet_01v8 1    0.15 1  smp_m testb vss
+    smp_ni   nfet_01v8 2    0.15 1  smp smpb vss
+    hld_na   nfet_01v8 1    0.15 1  hldb p1d hld_m
+    hld_nb   nfet_01v8 1    0.15 1  hld_m test vss
+    hld_ni   nfet_01v8 2    0.15 1  hld hldb vss
+}
+set decode_p {
+    testi_p  pfet_01v8 0.84 0.15 1  testb test vdd
+    cleari_p pfet_01v8 0.84 0.15 1  clearb clear vdd
+    smp_pa   pfet_01v8 1    0.15 1  smpb p1d vdd
+    smp_pb   pfet_01v8 1    0.15 1  smpb testb vdd
+    smp_pi   pfet_01v8 4    0.15 1  smp smpb vdd
+    hld_pa   pfet_01v8 1    0.15 1  hldb p1d vdd
+    hld_pb   pfet_01v8 1    0.15 1  hldb test vdd
+    hld_pi   pfet_01v8 4    0.15 1  hld hldb vdd
+}
+
+# Each bit's top plates follow p2 and its bottom plates p2d, gated by its G pin
+set logic_n $decode_n
+set logic_p $decode_p
+foreach bit {5 4 3 2 1 0} {
+    append logic_n "
+    sel${bit}_na nfet_01v8 1 0.15 1  top${bit}b p2 sel${bit}_m
+    sel${bit}_nb nfet_01v8 1 0.15 1  sel${bit}_m g${bit} vss
+    sel${bit}_ni nfet_01v8 2 0.15 1  top${bit} top${bit}b vss
+    drv${bit}_na nfet_01v8 1 0.15 1  bot${bit}b p2d drv${bit}_m
+    drv${bit}_nb nfet_01v8 1 0.15 1  drv${bit}_m g${bit} vss
+    drv${bit}_ni nfet_01v8 2 0.15 1  bot${bit} bot${bit}b vss"
+    append logic_p "
+    sel${bit}_pa pfet_01v8 1 0.15 1  top${bit}b p2 vdd
+    sel${bit}_pb pfet_01v8 1 0.15 1  top${bit}b g${bit} vdd
+    sel${bit}_pi pfet_01v8 4 0.15 1  top${bit} top${bit}b vdd
+    drv${bit}_pa pfet_01v8 1 0.15 1  bot${bit}b p2d vdd
+    drv${bit}_pb pfet_01v8 1 0.15 1  bot${bit}b g${bit} vdd
+    drv${bit}_pi pfet_01v8 4 0.15 1  bot${bit} bot${bit}b vdd"
+}
+fet_row logic_n vss $logic_n
+fet_row logic_p vdd $logic_p
+
+# BANK G SWITCHES
+# bit, NMOS width (L 0.15), PMOS width (L 0.35), PMOS fingers
+set bank_switches {
+    5 8    16   2
+    4 4    8    1
+    3 2    4    1
+    2 1    2    1
+    1 0.5  1.0  1
+    0 0.42 0.84 1
+}
+set bank_n ""
+set bank_p ""
+foreach {bit wn wp nf} $bank_switches {
+    foreach side {p n} {
+        set t t$bit$side
+        set b b$bit$side
+        append bank_n "
+        tr$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t p1e vcm
+        ts$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t top$bit sum$side
+        br$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b p1d vcm
+        bd$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b bot$bit x2$side"
+        append bank_p "
+        tr$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t p1eb vcm
+        ts$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t top${bit}b sum$side
+        br$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b p1db vcm
+        bd$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b bot${bit}b x2$side"
+    }
+}
+fet_row bank_n vss $bank_n
+fet_row bank_p vdd $bank_p
+
+# CAPACITOR ARRAY
+# Cs1, Ci1 and the g bank share one 2.645 um unit. The core is 16 by 16 and
+# point-symmetric about its centre (row r, column c against 15 - r, 15 - c),
+# so each group's centroid is the array's, except bit 0, whose single P and N
+# units sit next to the centre. A ring of dummies tied to vss surrounds it.
+# Upper case is the P side, lower case the N side.
+array set plates {
+    S {cs_tp cs_bp}  s {cs_tn cs_bn}  I {sump outp}  i {sumn outn}
+    A {t5p b5p}      a {t5n b5n}      B {t4p b4p}    b {t4n b4n}
+    C {t3p b3p}      c {t3n b3n}      D {t2p b2p}    d {t2n b2n}
+    E {t1p b1p}      e {t1n b1n}      F {t0p b0p}    f {t0n b0n}
+    X {vss vss}
+}
+set unit_side 2.645
+set core {
+    SISISISISISISISI
+    sisisisisisisisi
+    AAAAAAAAAAAAAAAA
+    aaaaaaaaaaaaaaaa
+    ISISISISISISISIS
+    isisisisisisisis
+    BBBBBBBBbbbbbbbb
+    CcDdCcEFXeCcDdCc
+    cCdDcCeXfEcCdDcC
+    bbbbbbbbBBBBBBBB
+    sisisisisisisisi
+    SISISISISISISISI
+    aaaaaaaaaaaaaaaa
+    AAAAAAAAAAAAAAAA
+    isisisisisisisis
+    ISISISISISISISIS
+}
+set core [lmap line $core {string trim $line}]
+set ring [string repeat X 18]
+set array_rows [list $ring {*}[lmap line $core {string cat X $line X}] $ring]
+array set unit_count {}
+set r 0
+foreach line $array_rows {
+    set units {}
+    set c 0
+    foreach letter [split $line ""] {
+        lassign $plates($letter) top bottom
+        lappend units [list unit_${r}_$c $unit_side $top $bottom]
+        incr unit_count($letter)
+        incr c
+    }
+    mim_row array_$r down $units
+    incr r
+}
+foreach {letter expected} {S 32 s 32 I 32 i 32 A 32 a 32 B 16 b 16 C 8 c 8 D 4 d 4 E 2 e 2 F 1 f 1} {
+    if {$unit_count($letter) != $expected} { error "array holds $unit_count($letter) units of $letter" }
+}
+
+# BUILD
+place_rows
+set plan [route $ports]
+load integrator_fe
+snap internal
+set xoff [draw $plan $ports]
+
+select top cell
+set bbox [box values]
+set width [expr {[um [lindex $bbox 2]] - [um [lindex $bbox 0]]}]
+set height [expr {[um [lindex $bbox 3]] - [um [lindex $bbox 1]]}]
+puts [format "integrator_fe: %.1f x %.1f um, %.0f um2" $width $height [expr {$width * $height}]]
+foreach row $rows {
+    puts [format "  %-10s y %7.2f  height %6.2f  width %7.2f" [dict get $row name] \
+        [dict get $row y] [dict get $row height] [dict get $row width]]
+}
+
+if {[info exists env(LAYOUT_DRC)] && $env(LAYOUT_DRC)} {
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "Magic DRC errors: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] ([lrange $boxes 0 2])"
+    }
+}
+
+gds write [file join $out integrator_fe.gds]
