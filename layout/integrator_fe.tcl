@@ -56,8 +56,18 @@ set mim_pitch 5.7           ;# unit pitch, from capm.11 between neighbouring pla
 set mim_gap 1.6
 set row_gap 0.6
 
-# Nets that get an empty track or trunk on each side
-set quiet {sump sumn gatep gaten}
+# Quiet nets run beside nothing but quiet nets of their own group, with an
+# empty track or a wider gap towards anything else: the summing nodes and
+# every top plate, which joins its summing node in p2, and the OTA gates.
+set quiet [dict create sump P cs_tp P sumn N cs_tn N gatep G gaten G]
+foreach bit {5 4 3 2 1 0} {
+    dict set quiet t${bit}p P
+    dict set quiet t${bit}n N
+}
+proc group_of {net} {
+    if {[dict exists $::quiet $net]} { return [dict get $::quiet $net] }
+    return ""
+}
 
 # KIT DEVICES
 # Each generator cell is saved once so that its shapes can be read back for
@@ -139,10 +149,12 @@ proc mim_geometry {name} {
     set top [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}]]
     lassign [lindex [dict get $layers via3] 0] x1 y1 x2 y2
     set bottom [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set contact [lindex [dict get $layers via3] 0]
+    set pad [lindex [dict get $layers mimcapcontact] 0]
     set plate [bounds [dict get $layers metal3]]
     lassign [bounds [dict get $layers metal4]] x1 y1 x2 y2
     return [dict create top $top bottom $bottom plate $plate metal4 [list $x1 $x2] \
-        pad_top [expr {$y2 - 0.2}]]
+        pad_top [expr {$y2 - 0.2}] pad $pad contact $contact]
 }
 
 # ROWS
@@ -220,6 +232,7 @@ proc row_pins {row} {
         set x [dict get $item x]
         set dy [dict get $item dy]
         if {[dict get $row kind] eq "MIM"} {
+            if {[dict get $item top] eq "-"} { continue }
             set side [dict get $row side]
             lassign [dict get $g top] tx ty
             if {$side eq "up"} { set ty [dict get $g pad_top] }
@@ -247,33 +260,40 @@ proc row_pins {row} {
 }
 
 # TRACK ASSIGNMENT
-# First fit by left end. A quiet net takes a slot of its own between two
-# empty ones.
+# First fit by left end. Intervals in a slot keep 0.5 um apart, and next to a
+# quiet net the neighbouring slots hold only its own group over its length
+# (with 1 um to spare).
 proc pack {intervals} {
-    global quiet
-    set ends {}
+    set slots {}
     set slot_of [dict create]
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net left right
-        if {[lsearch -exact $quiet $net] >= 0} {
-            lappend ends 1e12
-            dict set slot_of $net [llength $ends]
-            lappend ends 1e12 1e12
-            continue
+        set group [group_of $net]
+        for {set k 0} {1} {incr k} {
+            while {[llength $slots] <= $k + 1} { lappend slots {} }
+            set free 1
+            foreach other [lindex $slots $k] {
+                lassign $other a b
+                if {$left < $b + 0.5 && $right > $a - 0.5} { set free 0; break }
+            }
+            foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+                if {$j < 0 || !$free} { continue }
+                foreach other [lindex $slots $j] {
+                    lassign $other a b g
+                    if {$g eq $group || ($g eq "" && $group eq "")} { continue }
+                    if {$left < $b + 1.0 && $right > $a - 1.0} { set free 0; break }
+                }
+            }
+            if {$free} { break }
         }
-        set chosen -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 0.5 <= $left} { set chosen $k; break }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $chosen $right
-        }
-        dict set slot_of $net $chosen
+        lset slots $k [concat [lindex $slots $k] [list [list $left $right $group]]]
+        dict set slot_of $net $k
     }
-    return [list $slot_of [llength $ends]]
+    set used 0
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        if {[llength [lindex $slots $k]]} { set used [expr {$k + 1}] }
+    }
+    return [list $slot_of $used]
 }
 
 proc row_margin {row} {
@@ -301,21 +321,11 @@ proc route {ports} {
         }
     }
 
-    # Nets seen in more than one place are joined by a vertical metal4 trunk
-    # near the middle of their pins. Over a MIM row a trunk must run in a gap
-    # between the plates' metal4. Unused ports, and nets that find no room,
-    # go to the bus at the left edge.
-    set blocked [dict create]
-    for {set r 0} {$r < $count} {incr r} {
-        set row [lindex $rows $r]
-        if {[dict get $row kind] ne "MIM"} { continue }
-        set spans {}
-        foreach item [dict get $row items] {
-            lassign [dict get $item geometry metal4] a b
-            lappend spans [list [expr {[dict get $item x] + $a - 0.5}] [expr {[dict get $item x] + $b + 0.5}]]
-        }
-        dict set blocked $r $spans
-    }
+    # Nets seen in more than one place are joined by a vertical metal4 trunk.
+    # Among FET rows it runs near the middle of the net's pins. The P side's
+    # top plates and summing node go to a bus at the left edge, the N side's
+    # to a bus at the right edge, where a vss trunk screens them from the
+    # other nets that must cross a MIM row.
     set trunk_nets [dict create]
     set placed_trunks {}
     set pin_x [dict create]
@@ -326,9 +336,23 @@ proc route {ports} {
     foreach row $rows { set width [expr {max($width, [dict get $row width])}] }
     dict for {net keys} $uses {
         if {[dict size $keys] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+        set group [group_of $net]
+        set bus [expr {$group eq "P" ? "left" : "right"}]
+        if {$group eq "P" || $group eq "N" || $net eq "vss"} {
+            dict set trunk_nets $net $bus
+            continue
+        }
         set channels [lsort -integer -unique [lmap key [dict keys $keys] {lindex $key 0}]]
         set first [lindex $channels 0]
         set last [lindex $channels end]
+        set over_fets 1
+        for {set r $first} {$r < $last} {incr r} {
+            if {[dict get [lindex $rows $r] kind] ne "FET"} { set over_fets 0 }
+        }
+        if {!$over_fets} {
+            dict set trunk_nets $net $bus
+            continue
+        }
         set xs [lsort -real [dict get $pin_x $net]]
         set home [lindex $xs [expr {[llength $xs] / 2}]]
         set chosen ""
@@ -336,29 +360,22 @@ proc route {ports} {
             set x [expr {$home + 0.05 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
             if {$x < 0.4 || $x > $width} { continue }
             set free 1
-            for {set r $first} {$r < $last && $free} {incr r} {
-                if {![dict exists $blocked $r]} { continue }
-                foreach span [dict get $blocked $r] {
-                    if {$x > [lindex $span 0] - 0.2 && $x < [lindex $span 1] + 0.2} { set free 0; break }
-                }
-            }
             foreach other $placed_trunks {
-                if {!$free} { break }
                 lassign $other ox a b onet
-                set gap [expr {[lsearch -exact $quiet $net] >= 0 || [lsearch -exact $quiet $onet] >= 0 ? 2.0 : 0.8}]
-                if {abs($x - $ox) < $gap && $first <= $b && $last >= $a} { set free 0 }
+                set gap [expr {$group ne [group_of $onet] ? 2.0 : 0.8}]
+                if {abs($x - $ox) < $gap && $first <= $b && $last >= $a} { set free 0; break }
             }
             if {$free} { set chosen $x; break }
         }
         if {$chosen eq ""} {
-            dict set trunk_nets $net bus
+            dict set trunk_nets $net $bus
         } else {
             lappend placed_trunks [list $chosen $first $last $net]
             dict set trunk_nets $net $chosen
         }
     }
     foreach net $ports {
-        if {![dict exists $trunk_nets $net]} { dict set trunk_nets $net bus }
+        if {![dict exists $trunk_nets $net]} { dict set trunk_nets $net left }
     }
 
     # tracks
@@ -385,8 +402,10 @@ proc route {ports} {
                 lassign $span left right
                 if {[dict exists $trunk_nets $net]} {
                     set trunk [dict get $trunk_nets $net]
-                    if {$trunk eq "bus"} {
+                    if {$trunk eq "left"} {
                         set left -1e6
+                    } elseif {$trunk eq "right"} {
+                        set right 1e6
                     } else {
                         set left [expr {min($left, $trunk)}]
                         set right [expr {max($right, $trunk)}]
@@ -432,10 +451,8 @@ proc route {ports} {
     }
     set rows $placed
     return [dict create groups $groups slots $slots tracks $tracks channel_y $channel_y \
-        trunk_nets $trunk_nets height $y]
+        trunk_nets $trunk_nets height $y width $width]
 }
-
-proc trunk_x {column} { return [expr {0.8 + $column * $::track_pitch}] }
 
 # DRAWING
 proc draw {plan ports} {
@@ -445,18 +462,17 @@ proc draw {plan ports} {
     set trunk_nets [dict get $plan trunk_nets]
     set top [dict get $plan height]
 
-    # trunk spans; a port with no pin gets a short spare trunk above the rows
+    # bus trunk spans; a port with no pin gets a short spare trunk above the rows
     set spans [dict create]
     set local_trunks [dict create]
     foreach track [dict get $plan tracks] {
         lassign $track c net slot left right trunk
+        set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
         if {$trunk eq "none"} { continue }
-        if {$trunk ne "bus"} {
-            set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
+        if {$trunk ne "left" && $trunk ne "right"} {
             dict lappend local_trunks $net [list $trunk $y]
             continue
         }
-        set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] y1 y2
             dict set spans $net [list [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
@@ -464,21 +480,68 @@ proc draw {plan ports} {
             dict set spans $net [list $y $y]
         }
     }
-    set intervals {}
-    dict for {net flag} $trunk_nets {
-        if {$flag ne "bus"} { continue }
+    dict for {net side} $trunk_nets {
+        if {$side ne "left" && $side ne "right"} { continue }
         if {![dict exists $spans $net]} {
             dict set spans $net [list [expr {$top + 1.0}] [expr {$top + 3.0}]]
         }
         lassign [dict get $spans $net] y1 y2
-        if {$y2 - $y1 < 2.0} {
-            set y2 [expr {$y1 + 2.0}]
-            dict set spans $net [list $y1 $y2]
-        }
-        lappend intervals [list $net [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+        if {$y2 - $y1 < 2.0} { dict set spans $net [list $y1 [expr {$y1 + 2.0}]] }
     }
-    lassign [pack $intervals] column_of columns
-    set xoff [expr {[trunk_x $columns] + 1.0}]
+
+    # left bus; then the right bus in three parts: the N side's quiet nets,
+    # vss stretched over their height, and the rest
+    set column_of [dict create]
+    set columns [dict create left 0 right 0]
+    set parts [dict create left {} screened {} shield {} rest {}]
+    dict for {net side} $trunk_nets {
+        if {$side eq "left"} {
+            dict lappend parts left $net
+        } elseif {$side eq "right"} {
+            if {[group_of $net] eq "N"} {
+                dict lappend parts screened $net
+            } elseif {$net eq "vss"} {
+                dict lappend parts shield $net
+            } else {
+                dict lappend parts rest $net
+            }
+        }
+    }
+    set screened_span {1e9 -1e9}
+    foreach net [dict get $parts screened] {
+        lassign [dict get $spans $net] y1 y2
+        lassign $screened_span a b
+        set screened_span [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+    }
+    foreach net [dict get $parts shield] {
+        lassign [dict get $spans $net] y1 y2
+        lassign $screened_span a b
+        dict set spans $net [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+    }
+    set base [dict create left 0 right 0]
+    foreach part {left screened shield rest} {
+        set bus [expr {$part eq "left" ? "left" : "right"}]
+        set intervals {}
+        foreach net [dict get $parts $part] {
+            lassign [dict get $spans $net] y1 y2
+            lappend intervals [list $net [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+        }
+        lassign [pack $intervals] slot_of used
+        if {$used == 0} { continue }
+        set offset [dict get $base $bus]
+        if {$part eq "shield" || $part eq "rest"} { incr offset }
+        dict for {net slot} $slot_of { dict set column_of $net [list $bus [expr {$offset + $slot}]] }
+        dict set base $bus [expr {$offset + $used}]
+    }
+    set columns $base
+    set xoff [expr {0.8 + [dict get $columns left] * $track_pitch + 1.0}]
+    set right_x [expr {$xoff + [dict get $plan width] + 1.0}]
+    proc bus_x {place} {
+        upvar xoff xoff right_x right_x
+        lassign $place bus slot
+        if {$bus eq "left"} { return [expr {0.8 + $slot * $::track_pitch}] }
+        return [expr {$right_x + 0.4 + $slot * $::track_pitch}]
+    }
 
     # devices and n-wells
     foreach row $rows {
@@ -490,6 +553,12 @@ proc draw {plan ports} {
             box values 0 0 0 0
             getcell [dict get $item cell] child 0 0 parent [U $x] [U $dy]
             identify [dict get $item inst]
+            if {[dict get $row kind] eq "MIM" && [dict get $item top] eq "-"} {
+                lassign [dict get $item geometry pad] a b c d
+                lassign [dict get $item geometry contact] e
+                rect metal4 [expr {$x + $c}] [expr {$dy + ($b + $d) / 2 - 0.3}] \
+                    [expr {$x + $e}] [expr {$dy + ($b + $d) / 2 + 0.3}]
+            }
             if {[dict get $row kind] eq "FET"} {
                 set well [dict get [dict get $item geometry] well]
                 if {$well ne {}} {
@@ -541,9 +610,13 @@ proc draw {plan ports} {
         set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
         set x2 [expr {$right + $xoff + 0.2}]
         set x1 [expr {$left + $xoff - 0.2}]
-        if {$trunk eq "bus"} {
-            set tx [trunk_x [dict get $column_of $net]]
+        if {$trunk eq "left"} {
+            set tx [bus_x [dict get $column_of $net]]
             set x1 [expr {$tx - 0.2}]
+            square via3 $tx $y 0.32
+        } elseif {$trunk eq "right"} {
+            set tx [bus_x [dict get $column_of $net]]
+            set x2 [expr {$tx + 0.2}]
             square via3 $tx $y 0.32
         } elseif {$trunk ne "none"} {
             square via3 [expr {$trunk + $xoff}] $y 0.32
@@ -566,9 +639,9 @@ proc draw {plan ports} {
     }
 
     # bus trunks and port labels
-    dict for {net column} $column_of {
+    dict for {net place} $column_of {
         lassign [dict get $spans $net] y1 y2
-        set tx [trunk_x $column]
+        set tx [bus_x $place]
         rect metal4 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y2 + 0.2}]
         if {[lsearch -exact $ports $net] >= 0} {
             box values [U [expr {$tx - 0.2}]] [U [expr {$y2 - 0.6}]] [U [expr {$tx + 0.2}]] [U [expr {$y2 - 0.2}]]
@@ -618,6 +691,12 @@ fet_row ota_p vdd {
 
 # CMFB, HOLD AND INPUT SWITCHES
 fet_row switch_n vss {
+    strp_n   nfet_01v8_lvt 4    0.15 1  cs_tp p1e vcm
+    stsp_n   nfet_01v8_lvt 8    0.15 1  cs_tp p2 sump
+    clrp_n   nfet_01v8_lvt 2    0.15 1  sump clear outp
+    sbip_n   nfet_01v8_lvt 8    0.15 1  cs_bp smp up
+    sbrp_n   nfet_01v8_lvt 8    0.15 1  cs_bp p2d vcm
+    sbhp_n   nfet_01v8_lvt 2    0.15 1  cs_bp hld vcm
     i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
     i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
     fpo_n    nfet_01v8_lvt 0.5  0.15 1  outp p1 fly_p_o
@@ -630,20 +709,20 @@ fet_row switch_n vss {
     fno_n    nfet_01v8_lvt 0.5  0.15 1  outn p1 fly_n_o
     hp_n     nfet_01v8_lvt 10   0.15 1  outp p1 hold_p
     hn_n     nfet_01v8_lvt 10   0.15 1  outn p1 hold_n
-    clrp_n   nfet_01v8_lvt 2    0.15 1  sump clear outp
-    clrn_n   nfet_01v8_lvt 2    0.15 1  sumn clear outn
-    strp_n   nfet_01v8_lvt 4    0.15 1  cs_tp p1e vcm
-    stsp_n   nfet_01v8_lvt 8    0.15 1  cs_tp p2 sump
-    sbip_n   nfet_01v8_lvt 8    0.15 1  cs_bp smp up
-    sbrp_n   nfet_01v8_lvt 8    0.15 1  cs_bp p2d vcm
-    sbhp_n   nfet_01v8_lvt 2    0.15 1  cs_bp hld vcm
-    strn_n   nfet_01v8_lvt 4    0.15 1  cs_tn p1e vcm
-    stsn_n   nfet_01v8_lvt 8    0.15 1  cs_tn p2 sumn
-    sbin_n   nfet_01v8_lvt 8    0.15 1  cs_bn smp un
-    sbrn_n   nfet_01v8_lvt 8    0.15 1  cs_bn p2d vcm
     sbhn_n   nfet_01v8_lvt 2    0.15 1  cs_bn hld vcm
+    sbrn_n   nfet_01v8_lvt 8    0.15 1  cs_bn p2d vcm
+    sbin_n   nfet_01v8_lvt 8    0.15 1  cs_bn smp un
+    clrn_n   nfet_01v8_lvt 2    0.15 1  sumn clear outn
+    stsn_n   nfet_01v8_lvt 8    0.15 1  cs_tn p2 sumn
+    strn_n   nfet_01v8_lvt 4    0.15 1  cs_tn p1e vcm
 }
 fet_row switch_p vdd {
+    strp_p   pfet_01v8_lvt 8    0.35 1  cs_tp p1eb vcm
+    stsp_p   pfet_01v8_lvt 16   0.35 2  cs_tp p2b sump
+    clrp_p   pfet_01v8_lvt 4    0.35 1  sump clearb outp
+    sbip_p   pfet_01v8_lvt 16   0.35 2  cs_bp smpb up
+    sbrp_p   pfet_01v8_lvt 16   0.35 2  cs_bp p2db vcm
+    sbhp_p   pfet_01v8_lvt 4    0.35 1  cs_bp hldb vcm
     i1p      pfet_01v8     2    0.15 1  ota_p1b p1 vdd
     i2p      pfet_01v8     2    0.15 1  ota_p2b p2 vdd
     pc_a     pfet_01v8     90   0.5  4  outn vbpc fold_a
@@ -654,18 +733,12 @@ fet_row switch_p vdd {
     fno_p    pfet_01v8_lvt 1    0.35 1  outn ota_p1b fly_n_o
     hp_p     pfet_01v8_lvt 20   0.35 2  outp ota_p1b hold_p
     hn_p     pfet_01v8_lvt 20   0.35 2  outn ota_p1b hold_n
-    clrp_p   pfet_01v8_lvt 4    0.35 1  sump clearb outp
-    clrn_p   pfet_01v8_lvt 4    0.35 1  sumn clearb outn
-    strp_p   pfet_01v8_lvt 8    0.35 1  cs_tp p1eb vcm
-    stsp_p   pfet_01v8_lvt 16   0.35 2  cs_tp p2b sump
-    sbip_p   pfet_01v8_lvt 16   0.35 2  cs_bp smpb up
-    sbrp_p   pfet_01v8_lvt 16   0.35 2  cs_bp p2db vcm
-    sbhp_p   pfet_01v8_lvt 4    0.35 1  cs_bp hldb vcm
-    strn_p   pfet_01v8_lvt 8    0.35 1  cs_tn p1eb vcm
-    stsn_p   pfet_01v8_lvt 16   0.35 2  cs_tn p2b sumn
-    sbin_p   pfet_01v8_lvt 16   0.35 2  cs_bn smpb un
-    sbrn_p   pfet_01v8_lvt 16   0.35 2  cs_bn p2db vcm
     sbhn_p   pfet_01v8_lvt 4    0.35 1  cs_bn hldb vcm
+    sbrn_p   pfet_01v8_lvt 16   0.35 2  cs_bn p2db vcm
+    sbin_p   pfet_01v8_lvt 16   0.35 2  cs_bn smpb un
+    clrn_p   pfet_01v8_lvt 4    0.35 1  sumn clearb outn
+    stsn_p   pfet_01v8_lvt 16   0.35 2  cs_tn p2b sumn
+    strn_p   pfet_01v8_lvt 8    0.35 1  cs_tn p1eb vcm
 }
 
 # DECODE AND BANK SELECT LOGIC
@@ -713,31 +786,40 @@ fet_row logic_n vss $logic_n
 fet_row logic_p vdd $logic_p
 
 # BANK G SWITCHES
-# bit, NMOS width (L 0.15), PMOS width (L 0.35), PMOS fingers
+# bit: NMOS width (L 0.15), PMOS width (L 0.35), PMOS fingers
 set bank_switches {
-    5 8    16   2
-    4 4    8    1
-    3 2    4    1
-    2 1    2    1
-    1 0.5  1.0  1
-    0 0.42 0.84 1
+    5 {8    16   2}
+    4 {4    8    1}
+    3 {2    4    1}
+    2 {1    2    1}
+    1 {0.5  1.0  1}
+    0 {0.42 0.84 1}
 }
+
+# The P side's top-plate switches sit at the left end and the N side's at the
+# right end, next to their buses, with the bottom-plate switches between.
 set bank_n ""
 set bank_p ""
-foreach {bit wn wp nf} $bank_switches {
-    foreach side {p n} {
+foreach {plate side bits} {top p {5 4 3 2 1 0} bottom p {5 4 3 2 1 0} bottom n {0 1 2 3 4 5} top n {0 1 2 3 4 5}} {
+    foreach bit $bits {
+        lassign [dict get $bank_switches $bit] wn wp nf
         set t t$bit$side
         set b b$bit$side
-        append bank_n "
-        tr$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t p1e vcm
-        ts$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t top$bit sum$side
-        br$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b p1d vcm
-        bd$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b bot$bit x2$side"
-        append bank_p "
-        tr$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t p1eb vcm
-        ts$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t top${bit}b sum$side
-        br$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b p1db vcm
-        bd$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b bot${bit}b x2$side"
+        if {$plate eq "top"} {
+            append bank_n "
+            tr$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t p1e vcm
+            ts$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t top$bit sum$side"
+            append bank_p "
+            tr$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t p1eb vcm
+            ts$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t top${bit}b sum$side"
+        } else {
+            append bank_n "
+            br$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b p1d vcm
+            bd$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b bot$bit x2$side"
+            append bank_p "
+            br$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b p1db vcm
+            bd$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b bot${bit}b x2$side"
+        }
     }
 }
 fet_row bank_n vss $bank_n
@@ -747,14 +829,15 @@ fet_row bank_p vdd $bank_p
 # Cs1, Ci1 and the g bank share one 2.645 um unit. The core is 16 by 16 and
 # point-symmetric about its centre (row r, column c against 15 - r, 15 - c),
 # so each group's centroid is the array's, except bit 0, whose single P and N
-# units sit next to the centre. A ring of dummies tied to vss surrounds it.
-# Upper case is the P side, lower case the N side.
+# units sit next to the centre. A ring of dummies surrounds it; a dummy's
+# plates are joined to each other on metal4 and left floating. Upper case is
+# the P side, lower case the N side.
 array set plates {
     S {cs_tp cs_bp}  s {cs_tn cs_bn}  I {sump outp}  i {sumn outn}
     A {t5p b5p}      a {t5n b5n}      B {t4p b4p}    b {t4n b4n}
     C {t3p b3p}      c {t3n b3n}      D {t2p b2p}    d {t2n b2n}
     E {t1p b1p}      e {t1n b1n}      F {t0p b0p}    f {t0n b0n}
-    X {vss vss}
+    X {- -}
 }
 set unit_side 2.645
 set core {
