@@ -63,6 +63,5 @@ set num_threads=1
 ac dec 10 100 1meg
 let gain = db((v(x1p) - v(x1n))/(v(gatep) - v(gaten)))
 meas ac gain_db find gain at=1k
-echo "gain_db = $&gain_db"
 .endc
 .end
