@@ -69,6 +69,14 @@ proc group_of {net} {
     return ""
 }
 
+# Each side's bottom plates keep to that side's bus too, so the layout stays
+# mirror-symmetric, and vss runs in both buses as a screen.
+set side_of [dict create cs_bp P outp P cs_bn N outn N]
+foreach bit {5 4 3 2 1 0} {
+    dict set side_of b${bit}p P
+    dict set side_of b${bit}n N
+}
+
 # KIT DEVICES
 # Each generator cell is saved once so that its shapes can be read back for
 # the pin positions.
@@ -224,9 +232,22 @@ proc place_rows {} {
     set rows $placed
 }
 
-# Pins as {net x y side kind}, y above the row baseline
+# Pins as {net x y side kind}, y above the row baseline. Every MIM row that
+# drops its plates also takes a vss track across its channel, which the
+# packing puts between the top plates and the rest.
 proc row_pins {row} {
     set pins {}
+    if {[dict get $row kind] eq "MIM" && [dict get $row side] eq "down"} {
+        set xs {}
+        foreach item [dict get $row items] {
+            if {[dict get $item top] ne "-"} { lappend xs [dict get $item x] }
+        }
+        if {$xs ne {}} {
+            set xs [lsort -real $xs]
+            lappend pins [list vss [lindex $xs 0] 0 down screen]
+            lappend pins [list vss [lindex $xs end] 0 down screen]
+        }
+    }
     foreach item [dict get $row items] {
         set g [dict get $item geometry]
         set x [dict get $item x]
@@ -266,9 +287,17 @@ proc row_pins {row} {
 proc pack {intervals} {
     set slots {}
     set slot_of [dict create]
-    foreach interval [lsort -real -index 1 $intervals] {
-        lassign $interval net left right
+    set ordered {}
+    foreach interval $intervals {
+        set net [lindex $interval 0]
+        set rank [expr {[group_of $net] ne "" ? 0 : $net eq "vss" ? 1 : 2}]
+        lappend ordered [list $rank {*}$interval]
+    }
+    set ordered [lsort -integer -index 0 [lsort -real -index 2 $ordered]]
+    foreach interval $ordered {
+        lassign $interval rank net left right
         set group [group_of $net]
+        if {$net eq "vss"} { set group screen }
         for {set k 0} {1} {incr k} {
             while {[llength $slots] <= $k + 1} { lappend slots {} }
             set free 1
@@ -280,7 +309,8 @@ proc pack {intervals} {
                 if {$j < 0 || !$free} { continue }
                 foreach other [lindex $slots $j] {
                     lassign $other a b g
-                    if {$g eq $group || ($g eq "" && $group eq "")} { continue }
+                    if {$g eq $group || "screen" in [list $g $group]} { continue }
+                    if {$g in {"" screen} && $group in {"" screen}} { continue }
                     if {$left < $b + 1.0 && $right > $a - 1.0} { set free 0; break }
                 }
             }
@@ -306,7 +336,7 @@ proc row_margin {row} {
 # row c-1 and its upper tracks the pins dropping from row c, so stubs from
 # above and below never meet.
 proc route {ports} {
-    global rows track_width track_pitch row_gap quiet
+    global rows track_width track_pitch row_gap quiet side_of
     set count [llength $rows]
 
     # pins by channel and group
@@ -322,10 +352,9 @@ proc route {ports} {
     }
 
     # Nets seen in more than one place are joined by a vertical metal4 trunk.
-    # Among FET rows it runs near the middle of the net's pins. The P side's
-    # top plates and summing node go to a bus at the left edge, the N side's
-    # to a bus at the right edge, where a vss trunk screens them from the
-    # other nets that must cross a MIM row.
+    # Among FET rows it runs near the middle of the net's pins. Each side's
+    # plates and summing node go to that side's bus at the edge, vss to both,
+    # and other nets that must cross a MIM row to the right one.
     set trunk_nets [dict create]
     set placed_trunks {}
     set pin_x [dict create]
@@ -337,8 +366,14 @@ proc route {ports} {
     dict for {net keys} $uses {
         if {[dict size $keys] < 2 && [lsearch -exact $ports $net] < 0} { continue }
         set group [group_of $net]
-        set bus [expr {$group eq "P" ? "left" : "right"}]
-        if {$group eq "P" || $group eq "N" || $net eq "vss"} {
+        set side $group
+        if {[dict exists $side_of $net]} { set side [dict get $side_of $net] }
+        set bus [expr {$side eq "P" ? "left" : "right"}]
+        if {$net eq "vss"} {
+            dict set trunk_nets $net both
+            continue
+        }
+        if {$side eq "P" || $side eq "N"} {
             dict set trunk_nets $net $bus
             continue
         }
@@ -402,11 +437,9 @@ proc route {ports} {
                 lassign $span left right
                 if {[dict exists $trunk_nets $net]} {
                     set trunk [dict get $trunk_nets $net]
-                    if {$trunk eq "left"} {
-                        set left -1e6
-                    } elseif {$trunk eq "right"} {
-                        set right 1e6
-                    } else {
+                    if {$trunk eq "left" || $trunk eq "both"} { set left -1e6 }
+                    if {$trunk eq "right" || $trunk eq "both"} { set right 1e6 }
+                    if {$trunk ni {left right both}} {
                         set left [expr {min($left, $trunk)}]
                         set right [expr {max($right, $trunk)}]
                     }
@@ -469,7 +502,7 @@ proc draw {plan ports} {
         lassign $track c net slot left right trunk
         set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
         if {$trunk eq "none"} { continue }
-        if {$trunk ne "left" && $trunk ne "right"} {
+        if {$trunk ni {left right both}} {
             dict lappend local_trunks $net [list $trunk $y]
             continue
         }
@@ -481,7 +514,7 @@ proc draw {plan ports} {
         }
     }
     dict for {net side} $trunk_nets {
-        if {$side ne "left" && $side ne "right"} { continue }
+        if {$side ni {left right both}} { continue }
         if {![dict exists $spans $net]} {
             dict set spans $net [list [expr {$top + 1.0}] [expr {$top + 3.0}]]
         }
@@ -489,58 +522,56 @@ proc draw {plan ports} {
         if {$y2 - $y1 < 2.0} { dict set spans $net [list $y1 [expr {$y1 + 2.0}]] }
     }
 
-    # left bus; then the right bus in three parts: the N side's quiet nets,
-    # vss stretched over their height, and the rest
-    set column_of [dict create]
-    set columns [dict create left 0 right 0]
-    set parts [dict create left {} screened {} shield {} rest {}]
+    # Each bus holds, from the outer edge in: the quiet nets of its side, an
+    # empty column, vss stretched over their height, an empty column and the
+    # rest.
+    set parts [dict create]
+    foreach bus {left right} {
+        foreach part {quiet rest} { dict set parts $bus $part {} }
+    }
     dict for {net side} $trunk_nets {
-        if {$side eq "left"} {
-            dict lappend parts left $net
-        } elseif {$side eq "right"} {
-            if {[group_of $net] eq "N"} {
-                dict lappend parts screened $net
-            } elseif {$net eq "vss"} {
-                dict lappend parts shield $net
-            } else {
-                dict lappend parts rest $net
-            }
-        }
+        if {$side ni {left right}} { continue }
+        set part [expr {[group_of $net] ne "" ? "quiet" : "rest"}]
+        dict set parts $side $part [concat [dict get $parts $side $part] [list $net]]
     }
-    set screened_span {1e9 -1e9}
-    foreach net [dict get $parts screened] {
-        lassign [dict get $spans $net] y1 y2
-        lassign $screened_span a b
-        set screened_span [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
-    }
-    foreach net [dict get $parts shield] {
-        lassign [dict get $spans $net] y1 y2
-        lassign $screened_span a b
-        dict set spans $net [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
-    }
-    set base [dict create left 0 right 0]
-    foreach part {left screened shield rest} {
-        set bus [expr {$part eq "left" ? "left" : "right"}]
-        set intervals {}
-        foreach net [dict get $parts $part] {
+    set column_of [dict create]
+    set columns [dict create]
+    foreach bus {left right} {
+        set quiet_span {1e9 -1e9}
+        foreach net [dict get $parts $bus quiet] {
             lassign [dict get $spans $net] y1 y2
-            lappend intervals [list $net [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+            lassign $quiet_span a b
+            set quiet_span [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
         }
-        lassign [pack $intervals] slot_of used
-        if {$used == 0} { continue }
-        set offset [dict get $base $bus]
-        if {$part eq "shield" || $part eq "rest"} { incr offset }
-        dict for {net slot} $slot_of { dict set column_of $net [list $bus [expr {$offset + $slot}]] }
-        dict set base $bus [expr {$offset + $used}]
+        lassign [dict get $spans vss] y1 y2
+        lassign $quiet_span a b
+        dict set spans "vss $bus" [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+        set next 0
+        foreach part {quiet screen rest} {
+            if {$part eq "screen"} {
+                dict set column_of "vss $bus" [list $bus [expr {$next + 1}]]
+                set next [expr {$next + 3}]
+                continue
+            }
+            set intervals {}
+            foreach net [dict get $parts $bus $part] {
+                lassign [dict get $spans $net] y1 y2
+                lappend intervals [list $net [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+            }
+            lassign [pack $intervals] slot_of used
+            dict for {net slot} $slot_of { dict set column_of $net [list $bus [expr {$next + $slot}]] }
+            incr next $used
+        }
+        dict set columns $bus $next
     }
-    set columns $base
     set xoff [expr {0.8 + [dict get $columns left] * $track_pitch + 1.0}]
     set right_x [expr {$xoff + [dict get $plan width] + 1.0}]
+    set right_edge [expr {$right_x + 0.4 + ([dict get $columns right] - 1) * $track_pitch}]
     proc bus_x {place} {
-        upvar xoff xoff right_x right_x
+        upvar xoff xoff right_edge right_edge
         lassign $place bus slot
         if {$bus eq "left"} { return [expr {0.8 + $slot * $::track_pitch}] }
-        return [expr {$right_x + 0.4 + $slot * $::track_pitch}]
+        return [expr {$right_edge - $slot * $::track_pitch}]
     }
 
     # devices and n-wells
@@ -578,6 +609,7 @@ proc draw {plan ports} {
             set x [expr {$x + $xoff}]
             set y [expr {$y + [dict get [lindex $rows $r] y]}]
             set ty [expr {[lindex $channel_y $c] + [dict get $slots "$key $net"] * $track_pitch}]
+            if {$kind eq "screen"} { continue }
             if {$kind eq "plate"} {
                 rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
                 square via3 $x $ty 0.32
@@ -610,15 +642,20 @@ proc draw {plan ports} {
         set y [expr {[lindex $channel_y $c] + $slot * $track_pitch}]
         set x2 [expr {$right + $xoff + 0.2}]
         set x1 [expr {$left + $xoff - 0.2}]
-        if {$trunk eq "left"} {
-            set tx [bus_x [dict get $column_of $net]]
+        set place $net
+        if {$trunk eq "both"} { set place "vss left" }
+        if {$trunk eq "left" || $trunk eq "both"} {
+            set tx [bus_x [dict get $column_of $place]]
             set x1 [expr {$tx - 0.2}]
             square via3 $tx $y 0.32
-        } elseif {$trunk eq "right"} {
-            set tx [bus_x [dict get $column_of $net]]
+        }
+        if {$trunk eq "both"} { set place "vss right" }
+        if {$trunk eq "right" || $trunk eq "both"} {
+            set tx [bus_x [dict get $column_of $place]]
             set x2 [expr {$tx + 0.2}]
             square via3 $tx $y 0.32
-        } elseif {$trunk ne "none"} {
+        }
+        if {$trunk ni {left right both none}} {
             square via3 [expr {$trunk + $xoff}] $y 0.32
         }
         set x2 [expr {max($x2, $x1 + 0.8)}]
@@ -639,8 +676,9 @@ proc draw {plan ports} {
     }
 
     # bus trunks and port labels
-    dict for {net place} $column_of {
-        lassign [dict get $spans $net] y1 y2
+    dict for {key place} $column_of {
+        set net [lindex $key 0]
+        lassign [dict get $spans $key] y1 y2
         set tx [bus_x $place]
         rect metal4 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y2 + 0.2}]
         if {[lsearch -exact $ports $net] >= 0} {
