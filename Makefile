@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test pytest signoff loop loop-small testmode bench layout
+.PHONY: all test pytest signoff loop loop-small testmode bench layout layout-png
 
 all: loop
 
@@ -32,6 +32,10 @@ layout:
 	@mkdir -p build
 	$(MAGIC) layout/integrator_fe.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep '^integrator_fe:' build/layout.log
+
+# Picture of the drawn cell for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/integrator_fe.gds doc/integrator_fe_layout.png
 
 # SIGNOFF FAIL and SIGNOFF ERROR exit non-zero and stop make
 signoff: layout
