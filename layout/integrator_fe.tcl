@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator_fe.tcl
-# Writes build/layout/integrator_fe.gds. LAYOUT_DRC=1 also runs Magic's full rules.
-
 # Magic exits with status 0 after a script error, so the script runs itself
 # inside catch to fail make.
 if {![info exists building]} {
@@ -153,12 +149,12 @@ proc fet_geometry {name} {
 proc mim_geometry {name} {
     global shapes
     set layers $shapes($name)
-    lassign [lindex [dict get $layers mimcapcontact] 0] x1 y1 x2 y2
-    set top [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}]]
-    lassign [lindex [dict get $layers via3] 0] x1 y1 x2 y2
-    set bottom [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    set contact [lindex [dict get $layers via3] 0]
     set pad [lindex [dict get $layers mimcapcontact] 0]
+    set contact [lindex [dict get $layers via3] 0]
+    lassign $pad x1 y1 x2 y2
+    set top [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}]]
+    lassign $contact x1 y1 x2 y2
+    set bottom [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     set plate [bounds [dict get $layers metal3]]
     lassign [bounds [dict get $layers metal4]] x1 y1 x2 y2
     return [dict create top $top bottom $bottom plate $plate metal4 [list $x1 $x2] \
@@ -169,8 +165,8 @@ proc mim_geometry {name} {
 # Rows are stacked bottom up, each with a channel of metal3 tracks below it.
 # In a FET row every device keeps its own tap ring; drains, sources and taps
 # drop to the channel below on metal2 and gates rise to the channel above. In
-# a MIM row both plates drop to the channel below on metal4. A track whose net
-# also appears elsewhere ends on a metal4 trunk in the bus at the left edge.
+# a MIM row both plates drop (or rise) to a channel on metal4. Tracks of one
+# net in different channels are joined by vertical metal4 trunks.
 set rows {}
 
 proc fet_row {name body devices} {
@@ -232,22 +228,9 @@ proc place_rows {} {
     set rows $placed
 }
 
-# Pins as {net x y side kind}, y above the row baseline. Every MIM row that
-# drops its plates also takes a vss track across its channel, which the
-# packing puts between the top plates and the rest.
+# Pins as {net x y side kind}, y above the row baseline
 proc row_pins {row} {
     set pins {}
-    if {[dict get $row kind] eq "MIM" && [dict get $row side] eq "down"} {
-        set xs {}
-        foreach item [dict get $row items] {
-            if {[dict get $item top] ne "-"} { lappend xs [dict get $item x] }
-        }
-        if {$xs ne {}} {
-            set xs [lsort -real $xs]
-            lappend pins [list vss [lindex $xs 0] 0 down screen]
-            lappend pins [list vss [lindex $xs end] 0 down screen]
-        }
-    }
     foreach item [dict get $row items] {
         set g [dict get $item geometry]
         set x [dict get $item x]
@@ -281,23 +264,23 @@ proc row_pins {row} {
 }
 
 # TRACK ASSIGNMENT
-# First fit by left end. Intervals in a slot keep 0.5 um apart, and next to a
-# quiet net the neighbouring slots hold only its own group over its length
-# (with 1 um to spare).
-proc pack {intervals} {
+# First fit by left end, quiet nets first. Intervals in a slot keep 0.5 um
+# apart, and beside a quiet net the neighbouring slots hold only its own
+# group over its length (with 1 um to spare). below is the top slot of
+# whatever lies underneath, as {left right group} intervals.
+proc pack {intervals {below {}}} {
     set slots {}
     set slot_of [dict create]
     set ordered {}
     foreach interval $intervals {
         set net [lindex $interval 0]
-        set rank [expr {[group_of $net] ne "" ? 0 : $net eq "vss" ? 1 : 2}]
+        set rank [expr {[group_of $net] ne "" ? 0 : 1}]
         lappend ordered [list $rank {*}$interval]
     }
     set ordered [lsort -integer -index 0 [lsort -real -index 2 $ordered]]
     foreach interval $ordered {
         lassign $interval rank net left right
         set group [group_of $net]
-        if {$net eq "vss"} { set group screen }
         for {set k 0} {1} {incr k} {
             while {[llength $slots] <= $k + 1} { lappend slots {} }
             set free 1
@@ -306,11 +289,11 @@ proc pack {intervals} {
                 if {$left < $b + 0.5 && $right > $a - 0.5} { set free 0; break }
             }
             foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
-                if {$j < 0 || !$free} { continue }
-                foreach other [lindex $slots $j] {
+                if {!$free} { break }
+                set neighbours [expr {$j < 0 ? $below : [lindex $slots $j]}]
+                foreach other $neighbours {
                     lassign $other a b g
-                    if {$g eq $group || "screen" in [list $g $group]} { continue }
-                    if {$g in {"" screen} && $group in {"" screen}} { continue }
+                    if {$g eq $group} { continue }
                     if {$left < $b + 1.0 && $right > $a - 1.0} { set free 0; break }
                 }
             }
@@ -323,7 +306,7 @@ proc pack {intervals} {
     for {set k 0} {$k < [llength $slots]} {incr k} {
         if {[llength [lindex $slots $k]]} { set used [expr {$k + 1}] }
     }
-    return [list $slot_of $used]
+    return [list $slot_of $used [expr {$used ? [lindex $slots [expr {$used - 1}]] : {}}]]
 }
 
 proc row_margin {row} {
@@ -363,6 +346,12 @@ proc route {ports} {
     }
     set width 0
     foreach row $rows { set width [expr {max($width, [dict get $row width])}] }
+    set plate_stubs [dict create]
+    dict for {key pins} $groups {
+        foreach pin $pins {
+            if {[lindex $pin 4] eq "plate"} { dict lappend plate_stubs [lindex $key 0] [lindex $pin 1] }
+        }
+    }
     dict for {net keys} $uses {
         if {[dict size $keys] < 2 && [lsearch -exact $ports $net] < 0} { continue }
         set group [group_of $net]
@@ -395,7 +384,14 @@ proc route {ports} {
             set x [expr {$home + 0.05 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
             if {$x < 0.4 || $x > $width} { continue }
             set free 1
+            dict for {c xs} $plate_stubs {
+                if {$c < $first || $c > $last} { continue }
+                foreach sx $xs {
+                    if {abs($x - $sx) < 0.8} { set free 0; break }
+                }
+            }
             foreach other $placed_trunks {
+                if {!$free} { break }
                 lassign $other ox a b onet
                 set gap [expr {$group ne [group_of $onet] ? 2.0 : 0.8}]
                 if {abs($x - $ox) < $gap && $first <= $b && $last >= $a} { set free 0; break }
@@ -418,6 +414,7 @@ proc route {ports} {
     set slots [dict create]
     for {set c 0} {$c <= $count} {incr c} {
         set base 0
+        set below {}
         foreach group {low high} {
             set key "$c $group"
             set spans [dict create]
@@ -449,7 +446,8 @@ proc route {ports} {
                 dict set spans $net [list $left $right]
                 lappend intervals [list $net [expr {$left - 0.2}] [expr {$right + 0.2}]]
             }
-            lassign [pack $intervals] slot_of used
+            lassign [pack $intervals $below] slot_of used top_slot
+            if {$used} { set below $top_slot }
             dict for {net slot} $slot_of {
                 set trunk [expr {[dict exists $trunk_nets $net] ? [dict get $trunk_nets $net] : "none"}]
                 dict set slots "$key $net" [expr {$base + $slot}]
@@ -609,7 +607,6 @@ proc draw {plan ports} {
             set x [expr {$x + $xoff}]
             set y [expr {$y + [dict get [lindex $rows $r] y]}]
             set ty [expr {[lindex $channel_y $c] + [dict get $slots "$key $net"] * $track_pitch}]
-            if {$kind eq "screen"} { continue }
             if {$kind eq "plate"} {
                 rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
                 square via3 $x $ty 0.32
@@ -703,49 +700,43 @@ mim_row ota_caps up {
     {sense_n 6.92 outn cmfb}
 }
 
-# OTA CORE
-# Input pair as ABBA halves between the two halves of the tail. The OTA's own
-# clock complements are ota_p1b and ota_p2b, apart from the p1b and p2b pins.
+# OTA, CMFB AND INPUT SWITCHES
+# The input pair is drawn as ABBA halves between the two halves of the tail.
+# OTA fingers are long (about 40 um) because every finger is a device of its
+# own in the extracted netlist, and the loop benches pay for each one. The
+# Cs1 switches of the P side sit at the left end and those of the N side at
+# the right end, next to their buses. The OTA's own clock complements are
+# ota_p1b and ota_p2b, apart from the p1b and p2b pins.
 fet_row ota_n vss {
-    tail_a   nfet_01v8     308 1    14  tail vbn vss
-    inp_a    nfet_01v8_lvt 40  0.3  2   fold_a gaten tail
-    inn_a    nfet_01v8_lvt 40  0.3  2   fold_b gatep tail
-    inn_b    nfet_01v8_lvt 40  0.3  2   fold_b gatep tail
-    inp_b    nfet_01v8_lvt 40  0.3  2   fold_a gaten tail
-    tail_b   nfet_01v8     308 1    14  tail vbn vss
-    sink_a   nfet_01v8     80  1    4   sink_a vbn vss
-    cm_a     nfet_01v8     32  1    2   sink_a cmfb vss
-    nc_a     nfet_01v8     56  0.35 4   outn vbnc sink_a
-    nc_b     nfet_01v8     56  0.35 4   outp vbnc sink_b
-    cm_b     nfet_01v8     32  1    2   sink_b cmfb vss
-    sink_b   nfet_01v8     80  1    4   sink_b vbn vss
-}
-fet_row ota_p vdd {
-    top_a1   pfet_01v8     440 1    20  fold_a vbp vdd
-    top_b1   pfet_01v8     440 1    20  fold_b vbp vdd
-    top_b2   pfet_01v8     440 1    20  fold_b vbp vdd
-    top_a2   pfet_01v8     440 1    20  fold_a vbp vdd
-}
-
-# CMFB, HOLD AND INPUT SWITCHES
-fet_row switch_n vss {
     strp_n   nfet_01v8_lvt 4    0.15 1  cs_tp p1e vcm
     stsp_n   nfet_01v8_lvt 8    0.15 1  cs_tp p2 sump
     clrp_n   nfet_01v8_lvt 2    0.15 1  sump clear outp
     sbip_n   nfet_01v8_lvt 8    0.15 1  cs_bp smp up
     sbrp_n   nfet_01v8_lvt 8    0.15 1  cs_bp p2d vcm
     sbhp_n   nfet_01v8_lvt 2    0.15 1  cs_bp hld vcm
-    i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
-    i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
+    hp_n     nfet_01v8_lvt 10   0.15 1  outp p1 hold_p
     fpo_n    nfet_01v8_lvt 0.5  0.15 1  outp p1 fly_p_o
     rpo_n    nfet_01v8_lvt 0.5  0.15 1  vcm p2 fly_p_o
     fpc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_p_c
     rpc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_p_c
+    i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
+    tail_a   nfet_01v8     308  1    7  tail vbn vss
+    inp_a    nfet_01v8_lvt 40   0.3  1  fold_a gaten tail
+    inn_a    nfet_01v8_lvt 40   0.3  1  fold_b gatep tail
+    inn_b    nfet_01v8_lvt 40   0.3  1  fold_b gatep tail
+    inp_b    nfet_01v8_lvt 40   0.3  1  fold_a gaten tail
+    tail_b   nfet_01v8     308  1    7  tail vbn vss
+    sink_a   nfet_01v8     80   1    2  sink_a vbn vss
+    cm_a     nfet_01v8     32   1    1  sink_a cmfb vss
+    nc_a     nfet_01v8     56   0.35 2  outn vbnc sink_a
+    nc_b     nfet_01v8     56   0.35 2  outp vbnc sink_b
+    cm_b     nfet_01v8     32   1    1  sink_b cmfb vss
+    sink_b   nfet_01v8     80   1    2  sink_b vbn vss
+    i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
     rnc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_n_c
     fnc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_n_c
     rno_n    nfet_01v8_lvt 0.5  0.15 1  vcm p2 fly_n_o
     fno_n    nfet_01v8_lvt 0.5  0.15 1  outn p1 fly_n_o
-    hp_n     nfet_01v8_lvt 10   0.15 1  outp p1 hold_p
     hn_n     nfet_01v8_lvt 10   0.15 1  outn p1 hold_n
     sbhn_n   nfet_01v8_lvt 2    0.15 1  cs_bn hld vcm
     sbrn_n   nfet_01v8_lvt 8    0.15 1  cs_bn p2d vcm
@@ -754,22 +745,26 @@ fet_row switch_n vss {
     stsn_n   nfet_01v8_lvt 8    0.15 1  cs_tn p2 sumn
     strn_n   nfet_01v8_lvt 4    0.15 1  cs_tn p1e vcm
 }
-fet_row switch_p vdd {
+fet_row ota_p vdd {
     strp_p   pfet_01v8_lvt 8    0.35 1  cs_tp p1eb vcm
     stsp_p   pfet_01v8_lvt 16   0.35 2  cs_tp p2b sump
     clrp_p   pfet_01v8_lvt 4    0.35 1  sump clearb outp
     sbip_p   pfet_01v8_lvt 16   0.35 2  cs_bp smpb up
     sbrp_p   pfet_01v8_lvt 16   0.35 2  cs_bp p2db vcm
     sbhp_p   pfet_01v8_lvt 4    0.35 1  cs_bp hldb vcm
-    i1p      pfet_01v8     2    0.15 1  ota_p1b p1 vdd
-    i2p      pfet_01v8     2    0.15 1  ota_p2b p2 vdd
-    pc_a     pfet_01v8     90   0.5  4  outn vbpc fold_a
-    pc_b     pfet_01v8     90   0.5  4  outp vbpc fold_b
+    hp_p     pfet_01v8_lvt 20   0.35 2  outp ota_p1b hold_p
     fpo_p    pfet_01v8_lvt 1    0.35 1  outp ota_p1b fly_p_o
     rpo_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_p_o
+    i1p      pfet_01v8     2    0.15 1  ota_p1b p1 vdd
+    top_a1   pfet_01v8     440  1    10 fold_a vbp vdd
+    top_b1   pfet_01v8     440  1    10 fold_b vbp vdd
+    pc_a     pfet_01v8     90   0.5  2  outn vbpc fold_a
+    pc_b     pfet_01v8     90   0.5  2  outp vbpc fold_b
+    top_b2   pfet_01v8     440  1    10 fold_b vbp vdd
+    top_a2   pfet_01v8     440  1    10 fold_a vbp vdd
+    i2p      pfet_01v8     2    0.15 1  ota_p2b p2 vdd
     rno_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_n_o
     fno_p    pfet_01v8_lvt 1    0.35 1  outn ota_p1b fly_n_o
-    hp_p     pfet_01v8_lvt 20   0.35 2  outp ota_p1b hold_p
     hn_p     pfet_01v8_lvt 20   0.35 2  outn ota_p1b hold_n
     sbhn_p   pfet_01v8_lvt 4    0.35 1  cs_bn hldb vcm
     sbrn_p   pfet_01v8_lvt 16   0.35 2  cs_bn p2db vcm
@@ -934,6 +929,7 @@ foreach row $rows {
         [dict get $row y] [dict get $row height] [dict get $row width]]
 }
 
+# LAYOUT_DRC=1 in the environment adds Magic's full rules to the build
 if {[info exists env(LAYOUT_DRC)] && $env(LAYOUT_DRC)} {
     drc style drc(full)
     drc on
