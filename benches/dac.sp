@@ -25,20 +25,24 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 vclock clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 rclock clk_src clk 50
 cclock clk 0 0.5p
-xphases clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd 0 phases
+xphases clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat done vdd 0 phases
 
 * SUMMING NODE DRIVE
 * y at the comparators, set during p1: zero for five cycles, then one cycle
 * each of +0.2, -0.2, +0.07, -0.07 V and zero (v = +1, -1, +1/2, -1/2, 0),
-* then +0.2 V under TEST. The summer's 0.7 pF behind 1 kOhm stands for the
-* floating summing node.
-vyp yp_src 0 PWL(0 0.9 100n 0.9 100.1n 1.0 120n 1.0 120.1n 0.8 140n 0.8 140.1n 0.935 160n 0.935 160.1n 0.865 180n 0.865 180.1n 0.9 200n 0.9 200.1n 1.0)
-vyn yn_src 0 PWL(0 0.9 100n 0.9 100.1n 0.8 120n 0.8 120.1n 1.0 140n 1.0 140.1n 0.865 160n 0.865 160.1n 0.935 180n 0.935 180.1n 0.9 200n 0.9 200.1n 0.8)
+* then +0.2 V under TEST. As from the summer, y holds its level in p1 and
+* returns to zero in p2, while done resets the comparators' preamplifier
+* gates. The summer's 0.7 pF behind 1 kOhm stands for the floating summing
+* node.
+vyp yp_level 0 PWL(0 0.9 100n 0.9 100.1n 1.0 120n 1.0 120.1n 0.8 140n 0.8 140.1n 0.935 160n 0.935 160.1n 0.865 180n 0.865 180.1n 0.9 200n 0.9 200.1n 1.0)
+vyn yn_level 0 PWL(0 0.9 100n 0.9 100.1n 0.8 120n 0.8 120.1n 1.0 140n 1.0 140.1n 0.865 160n 0.865 160.1n 0.935 180n 0.935 180.1n 0.9 200n 0.9 200.1n 0.8)
+byp yp_src 0 v = 0.9 + (v(yp_level) - 0.9)*v(p1)/v(vdd)
+byn yn_src 0 v = 0.9 + (v(yn_level) - 0.9)*v(p1)/v(vdd)
 ryp yp_src yp 1k
 ryn yn_src yn 1k
 cyp yp 0 0.7p
 cyn yn 0 0.7p
-xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat vdd 0 quantizer
+xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat done vdd 0 quantizer
 
 * TEST AND KICK
 * TEST from 200 ns, KICK over the p2 that starts at 250 ns. KICK changes
@@ -72,7 +76,7 @@ cx2n x2n 0 30f
 rx2p vcm x2p 300
 rx2n vcm x2n 300
 vlow low 0 0
-xfe up un x2p x2n sum1p sum1n x1p x1n vcm low low low low low low test low
+xfe up un x2p x2n sum1p sum1n sum1p sum1n x1p x1n vcm low low low low low low test low
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd 0 integrator_fe
 * the c2 bank and the summer on x1
 cx1p x1p 0 150f

@@ -77,7 +77,7 @@ vclear clear_src 0 pwl(0 {vdd} 1220n {vdd} 1220.1n 0)
 rclear clear_src clear 1k
 
 * DEVICE UNDER TEST
-xbe x1p x1n x2p x2n vcm c3 c2 c1 c0 clear
+xbe x1p x1n sum2p sum2n sum2p sum2n x2p x2n vcm c3 c2 c1 c0 clear
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd 0 integrator_be
 * the g bank at the 5 MHz codes (0.77 pF), the summer's a2 bank and the route
 cx2p x2p 0 0.9p
@@ -92,10 +92,10 @@ cx2n x2n 0 0.9p
 
 .control
 set num_threads=1
-save x1p x1n x2p x2n xbe.sump xbe.sumn
+save x1p x1n x2p x2n sum2p sum2n
 tran 0.5n 2100n 0 2n
 let xd = v(x2p) - v(x2n)
-let sd = v(xbe.sump) - v(xbe.sumn)
+let sd = v(sum2p) - v(sum2n)
 let wd = v(x1p) - v(x1n)
 linearize xd sd wd
 

@@ -147,7 +147,7 @@ xdac dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 vrefp vrefn vcm sump sumn test kick
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd 0 dac
 cw_sump sump 0 8f
 cw_sumn sumn 0 8f
-xfe up un x2p x2n sump sumn x1p x1n vcm g5 g4 g3 g2 g1 g0 test clear
+xfe up un x2p x2n sump sumn sump sumn x1p x1n vcm g5 g4 g3 g2 g1 g0 test clear
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vbn vbnc vbp vbpc vdd 0 integrator_fe
 * the c2 bank and the summer's x1 branch, with the route
 cx1p x1p 0 150f

@@ -98,7 +98,7 @@ xsummer up un x1p x1n x2p x2n vcm a5 a4 a3 a2 a1 a0 test yp yn
 + p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd 0 summer
 cw_yp yp 0 10f
 cw_yn yn 0 10f
-xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat vdd 0 quantizer
+xquantizer yp yn vrefp vrefn test dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 d3 d2 d1 d0 lat done vdd 0 quantizer
 
 * DAC GATING LOAD
 * one gate input and 50 um of route on each raw output
