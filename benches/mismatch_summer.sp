@@ -118,6 +118,7 @@ cdn0 dn0 0 6f
 .control
 set num_threads=1
 save yp yn up un x1p x1n x2p x2n xquantizer.r3 xquantizer.r2 xquantizer.r1 xquantizer.r0
++ xquantizer.xcmp2.gp xquantizer.xcmp2.gn
 tran 0.5n 1600n 0 2n
 let yd = v(yp) - v(yn)
 let ud = v(up) - v(un)
@@ -125,7 +126,8 @@ let x1d = v(x1p) - v(x1n)
 let x2d = v(x2p) - v(x2n)
 let outer = v(xquantizer.r3) - v(xquantizer.r0)
 let inner = v(xquantizer.r2) - v(xquantizer.r1)
-linearize yd ud x1d x2d outer inner
+let gate = v(xquantizer.xcmp2.gp) - v(xquantizer.xcmp2.gn)
+linearize yd ud x1d x2d outer inner gate
 
 * WEIGHTS
 * The summer tracks its inputs on the bottom plates in p1 with its top plate
@@ -155,10 +157,14 @@ echo "summer_a2_bit3 = $&summer_a2_bit3"
 echo "summer_a2_bit4 = $&summer_a2_bit4"
 
 * STATIC THRESHOLDS
-* ladder tap differences at the end of the last p1, over the u weight;
-* comparators 3 and 0 take the outer pair, 2 and 1 the inner pair
-let threshold_outer_fs = outer[3096]/summer_scale
-let threshold_inner_fs = inner[3096]/summer_scale
+* Ladder tap differences at the end of the last p1, over the u weight and
+* over the share of y that reaches the preamplifier gates through their
+* coupling capacitors (comparator 2, between the two u clocks). Comparators
+* 3 and 0 take the outer pair, 2 and 1 the inner pair.
+let coupling_share = (gate[496] - gate[696])/(yd[496] - yd[696])
+echo "coupling_share = $&coupling_share"
+let threshold_outer_fs = outer[3096]/(summer_scale*coupling_share)
+let threshold_inner_fs = inner[3096]/(summer_scale*coupling_share)
 echo "threshold_outer_fs = $&threshold_outer_fs"
 echo "threshold_inner_fs = $&threshold_inner_fs"
 .endc
