@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk) v(d3) v(d2) v(d1) v(d0) v(inp) v(inn)
-+ v(xmodulator.p1) v(xmodulator.p1e) v(xmodulator.p2)
++ v(xmodulator.p1) v(xmodulator.p1e) v(xmodulator.p2) v(xmodulator.p1d) v(xmodulator.p2e) v(xmodulator.p2d)
 + v(xmodulator.x1p) v(xmodulator.x1n) v(xmodulator.x2p) v(xmodulator.x2n) v(xmodulator.yp) v(xmodulator.yn)
 + v(ibias) v(vdd_board) v(vrefp_src) v(vrefn_src) v(vcm_src)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vbias_meter)
@@ -43,4 +43,24 @@ let supply_power = -v(vdd_board)*i(vsupply) - v(vrefp_src)*i(vrefp_source) - v(v
 meas tran power_w avg supply_power from=880n to=6000n
 let power_mw = power_w*1000
 echo "power_mw = $&power_mw"
+
+* DEAD TIME
+* From the late copy of one phase falling to the early copy of the next
+* rising, at four clocks of the analysed window. p2 also waits for the
+* quantizer's done, so its gap is printed apart from the dead time.
+let half = v(xmodulator.p1)[0]/2
+meas tran dead_a trig v(xmodulator.p2d) val=$&half fall=1 td=1500n targ v(xmodulator.p1e) val=$&half rise=1 td=1500n
+meas tran dead_b trig v(xmodulator.p2d) val=$&half fall=1 td=3000n targ v(xmodulator.p1e) val=$&half rise=1 td=3000n
+meas tran dead_c trig v(xmodulator.p2d) val=$&half fall=1 td=4500n targ v(xmodulator.p1e) val=$&half rise=1 td=4500n
+meas tran dead_d trig v(xmodulator.p2d) val=$&half fall=1 td=5900n targ v(xmodulator.p1e) val=$&half rise=1 td=5900n
+meas tran gap_a trig v(xmodulator.p1d) val=$&half fall=1 td=1500n targ v(xmodulator.p2e) val=$&half rise=1 td=1500n
+meas tran gap_b trig v(xmodulator.p1d) val=$&half fall=1 td=3000n targ v(xmodulator.p2e) val=$&half rise=1 td=3000n
+meas tran gap_c trig v(xmodulator.p1d) val=$&half fall=1 td=4500n targ v(xmodulator.p2e) val=$&half rise=1 td=4500n
+meas tran gap_d trig v(xmodulator.p1d) val=$&half fall=1 td=5900n targ v(xmodulator.p2e) val=$&half rise=1 td=5900n
+let dead_min_ns = 1e9*min(min(dead_a, dead_b), min(dead_c, dead_d))
+let dead_max_ns = 1e9*max(max(dead_a, dead_b), max(dead_c, dead_d))
+let p2_gap_max_ns = 1e9*max(max(gap_a, gap_b), max(gap_c, gap_d))
+echo "dead_time_min_ns = $&dead_min_ns"
+echo "dead_time_max_ns = $&dead_max_ns"
+echo "p2_gap_max_ns = $&p2_gap_max_ns"
 .endc
