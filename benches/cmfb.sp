@@ -81,7 +81,7 @@ i2n 0 xmodulator.x2n pwl(0 0 1.605u 0 1.6051u 0.26m 1.6055u 0.26m 1.6056u 0)
 .control
 set num_threads=1
 save xmodulator.x1p xmodulator.x1n xmodulator.x2p xmodulator.x2n
-tran 20n 2.2198u 19.8n 50p
+tran 20n 2.2198u 19.8n 0.13n
 let cm1 = (v(xmodulator.x1p) + v(xmodulator.x1n))/2
 let cm2 = (v(xmodulator.x2p) + v(xmodulator.x2n))/2
 meas tran kick1 max cm1 from=1.6055u to=1.607u

@@ -46,7 +46,24 @@ Quantizer, summer and DAC
 - **Comparator offset of 5.7 mV.** The input devices grew from 8/0.4 to 12/0.4 um and the latch
   NMOS from 2/0.15 to 3/0.2 um, which gives 4.2 mV over eight fixed-seed samples.
 - **Resolution of 0.506 ns at ss_cold.** The tail grew from 8 to 12 um, which gives 0.493 ns.
-- **Quantizer thresholds high in the loop.** See the open item below.
+- **Quantizer thresholds high in the loop, then three levels.** With four-input StrongARMs on
+  the floating summing node, every threshold landed 1.1 to 1.4 times high, and in the loop at tt
+  D[3] never went high and D[0] never low, so the quantizer worked as three levels while the
+  tone row still passed. While the comparators evaluated, the summing node's common mode fell
+  from 0.93 to 0.74 V and the reference pairs took the tails. Three changes inside the
+  StrongARM (separate tails, kickback dummies, both) did not help. Each comparator now has a
+  static resistor-loaded preamplifier behind 200 fF coupling capacitors, whose gates are reset
+  to the ladder taps by the quantizer's done while the summer holds y at zero, so no
+  evaluation reaches the summing node and the threshold is a difference of taps. In the
+  ``quantizer`` bench the worst threshold is 3.0 % off at tt (``make bench BENCH=quantizer``,
+  schematic), and in the 300-clock loop every comparator changes state at all four corners.
+- **Static thresholds read 11 % low after the preamplifiers went in.** The ``mismatch_summer``
+  deck divided the tap differences by the u weight alone, while only 0.89 of y reaches the
+  preamplifier gates. The deck now measures that share and divides by it too (0.760 and
+  0.253 FS at tt, schematic).
+- **Comparator offset of 5.5 mV sigma** over 30 fixed-seed samples on the 12/0.4 um StrongARM
+  input pair. The preamplifier pair (4/0.8 um) sets the offset now, 2.80 mV sigma over the same
+  30 samples (``mismatch_comparator`` at tt, schematic).
 
 Phases and the whole loop
 -------------------------
@@ -69,33 +86,53 @@ Phases and the whole loop
   differed from a default-chgtol run from the first clocks. chgtol was put back to its default.
   The rest of the time needs fewer devices (see the design review, R8).
 
-Open
-----
+Timing and banks
+----------------
 
-- **Quantizer thresholds high in the loop.** With the real summer driving the quantizer, every
-  threshold lands 1.1 to 1.4 times too high (comparator 2 never fired from 0.21 to 0.29 FS on a
-  staircase in 5 % steps at tt). Comparator 2 alone, or with the other three present but
-  unclocked, fires within 5 % of its 0.25 FS threshold, so the error needs the other comparators
-  evaluating. Those far from their threshold regenerate within about 0.2 ns, and their drain
-  swing couples through the input devices' gate-drain capacitance onto the floating summing node
-  while the comparator near threshold is still integrating. Three changes were simulated and
-  none moved the thresholds within 10 %, so none was kept:
+- **Dead time ate p2.** The first phase generator had 1.7 ns of dead time at tt and 2.1 ns at
+  ss_cold on each edge, so p2 lasted 7.7 ns at ss_cold while the ``settle`` bench judged an
+  ideal 9 ns window. The generator was rebuilt with a three-inverter sense of the other side's
+  late line, and p2 waits for the quantizer's done with a delay-line fallback. In the loop at
+  tt the dead time is 0.46 to 0.48 ns (20-clock run of ``benches/loop.sp``, schematic), and the
+  ``settle`` bench now runs in the phases cell's own timing (p2 of 9.4 ns at tt).
+- **Late g charge.** x1 kept moving in the p1 after a g step by 0.62 % of the step at tt (0.2 to
+  0.9 % at the crossed corners), against 0.002 % for a Cs1 step, because each bit's top-plate
+  switch was gated by a decoded AND of p2 and its select bit, which lagged p2 by about 0.5 ns.
+  The g, c2, DAC and summer top plates now switch straight from the phase lines, and a bit is
+  selected on its bottom plates through static switches. g5 late is 0.008 % at tt
+  (``mismatch_fe``, schematic).
+- **Deselected g bits on the summing node.** With shared top plates a deselected bit's top
+  plates follow the summing node in p2, and its 0.42 um NMOS hold switch could not return the
+  bottom plates to vcm within p2 at ss_cold. The hold switches are now CMOS at the select
+  switches' width.
+- **c2 charge 14 % short at ss_cold.** In the 300-clock loop at ss_cold the fitted c2 was 0.215
+  against 0.25, and x2 was still moving at the end of p1 with a time constant of about 3 ns.
+  The c2 bank's charge passes four switches in series, and its select switches carried 0.5 um of
+  LVT NMOS a unit (about 16 kOhm at vcm at ss_cold for the 1 um of C2 = 2). They now carry 2 um a
+  unit and the shared switches 16 um. Over 50 clocks at ss_cold the fitted c2 went from 0.211 to
+  0.248 and the x2 residual from 2.8 to 0.3 mV (scratch copies of ``benches/loop.sp``,
+  60 clocks, schematic).
+- **Device reduction withdrawn.** A first attempt to cut the device count shared the bank top
+  plates behind NMOS-only resets at vcm. At ss_cold an 8/0.15 um LVT NMOS near vcm is about
+  2.0 kOhm (393 Ohm at tt), so charge was lost and the netlists went back. The later rewrite
+  shares the top plates again, with CMOS switches.
 
-  - separate current-limited tails for the signal and reference pairs (0.95 ns to resolve at
-    100 uA a pair, and no tail headroom at the 0.73 to 0.8 V that the summing node reaches
-    during evaluation at 270 uA)
-  - kickback dummies on lat beside each input device, with a local clock buffer (thresholds
-    still above 1.15 times nominal)
-  - both together (the same, at 0.2 mW for the quantizer)
+Benches and measurements
+------------------------
 
-  The next attempt is to isolate the input pair from the regeneration swing, with cascodes
-  between the input drains and the latch or a small preamplifier per comparator.
-- **Test-mode ring grows.** After the kick the x1 peak grows from 0.498 to 0.538 V between clocks
-  20 and 110, about 0.09 % a clock, where finite OTA gain should make it decay. The likely cause is
-  the first integrator's settling residual. The charge on Ci1 is conserved, so the part of the
-  p2 step that is missing at the end of p2 (0.3 % at tt in the ``settle`` bench) still arrives in
-  p1, after the c2 bank has sampled x1. The second integrator then sees x1[n+1] + eps g x2[n], and
-  the resonator poles move out to a radius of about 1 + c2 g eps / 2 (1.0005 for eps = 0.3 %, from
-  the eigenvalues of the two-state equations). That accounts for about half the growth seen. The
-  fix is a first integrator that settles further within p2, which the slow corners need anyway
-  (2 % short there).
+- **KICK on the clock edge.** In the first ``dac`` bench KICK changed on a CLK edge and raced
+  the phase lines. KICK now changes 2 ns into p1, as the calibrator drives it.
+- **a1 read 8 % high.** The loop fit read y when the comparator clock rose, after the summer's
+  switches had injected charge. y and u are now read when p1e falls.
+- **Dead-resonator figure did not separate.** A spectral figure (noise within 200 kHz of 5 MHz
+  against noise near 12.5 MHz, last 256 clocks) did not separate loops with and without the
+  resonator on bitstreams from the loop equations. It was replaced by the notch frequency from
+  the fitted resonator poles (row loop_resonator), which a dead resonator puts below 1 MHz.
+- **OTA bench on a copy.** The first ``ota`` bench rebuilt both integrators in about 600 lines.
+  The integrators now bring their OTA gates out as a pin pair, and the bench instantiates the
+  cells and breaks the loop there.
+- **Solver settings.** abstol=1e-10, vntol=1e-5, trtol=10 with a 1 ns maximum step moved the
+  tone error by 0.02 dB and the coefficients by 0.14 % at tt on the first cut, but on the merged
+  netlist it moved the fitted g by 2.8 % at tt and c2 by 1.3 % at ss_cold, so it was not taken.
+  The same with trtol=20 moved the coefficients 0.45 % on the first cut. bypass=1 and itl4=20
+  gave no gain.
