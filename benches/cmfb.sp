@@ -113,7 +113,14 @@ echo "cm_step_x1_mv = $&step1"
 echo "cm_step_x2_mv = $&step2"
 echo "cm_final_x1_mv = $&cmf1"
 echo "cm_final_x2_mv = $&cmf2"
-echo "startup_ns = $&startup"
+* A common mode still outside 10 mV at the last sample before the kick
+* has not started up within the bench, so no figure is printed.
+let still_out = vecmax((out1 + out2)*pre*(t gt 1.57u))
+if still_out > 0
+  echo "common mode not within 10 mV of vcm by 1.6 us: no startup_ns"
+else
+  echo "startup_ns = $&startup"
+end
 echo "settle_clocks = $&clocks"
 .endc
 .end

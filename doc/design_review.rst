@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second reading of the
-plan against the requirements. Each row below is a fault that was shown with a worked case. The
-first ten (P0, R1 to R10) come from the first review and the Python runs made while the plan was
-written. S1 to S4 come from the second reading, which simulated nothing. Every fix is in the
-design, and none eases a limit of the specification.
+The plan was reviewed before any circuit was drawn, again later by a second reading of the
+plan against the requirements, and a third time on the first transistor cut. Each row below is a
+fault that was shown with a worked case. The first ten (P0, R1 to R10) come from the first
+review and the Python runs made while the plan was written. S1 to S4 come from the second
+reading, which simulated nothing. V1 to V10 come from the review of the first cut, its netlists,
+benches and whole-loop waveforms. Every fix is in the design, and none eases a limit of the
+specification. Where a row's figure still misses, it is listed in ``signoff/pending``.
 
 A row whose test or run belongs to a part that is not built yet names that part. The part is
 listed in ``signoff/pending`` until it lands.
@@ -99,9 +101,10 @@ listed in ``signoff/pending`` until it lands.
      - A dead resonator (x1 and x2 never reaching the quantizer) still passes the -6 dBFS tone
        rows, because a 0.5 FS tone through a bare five-level quantizer comes out 0.8 dB high.
      - hides a broken loop
-     - A second whole-loop run at -14 dBFS. Its 0.2 FS peak crosses no threshold, so a dead
-       loop puts out no tone.
-     - ``loop_small`` bench, project row loop_small_tone at tt.
+     - The notch frequency from the resonator poles fitted to the same whole-loop run. A dead
+       resonator leaves real poles, below 1 MHz. The second run at -14 dBFS was dropped (V6).
+     - ``loop`` bench, project row loop_resonator at every corner; ``tests/test_coefficients.py``
+       on loops from the equations with and without the resonator.
    * - S2
      - SNDR near 10 MHz can fall to 61 dB with the worst calibrated notch, and no row measures
        it there.
@@ -122,6 +125,81 @@ listed in ``signoff/pending`` until it lands.
      - may block ota_phase_margin
      - The ``ota`` bench runs the 2, 5 and 10 MHz codes with their A2 loads and reports the worst.
      - ``ota`` bench, rows ota_phase_margin, ota_hold_phase_margin and ota_gain.
+   * - V1
+     - A 300-clock loop took 48 minutes at tt, 49 at ss_cold and 61 at ff_cold, and CI took 74
+       of its 120 minutes. 77 % of the time went to device evaluation of 908 MOSFETs.
+     - blocks every remaining row
+     - Benches start from the common mode (.ic on the OTA outputs and CMFB lines). Solver
+       settings are taken only when the tone moves under 0.1 dB and the coefficients under
+       0.2 %. Device reduction was tried and withdrawn (design failures).
+     - Timed runs below. Not met: the best 300-clock run is 34.5 minutes.
+   * - V2
+     - 1.7 ns of dead time at tt and 2.1 ns at ss_cold left p2 at 7.7 ns, while the settle bench
+       judged an ideal 9 ns window.
+     - blocks loop_corners
+     - Phase generator rebuilt for 0.3 to 0.6 ns of dead time. The settle bench runs in the
+       phases cell's own timing with a real comparator decision.
+     - ``loop`` bench, rows dead_time_short and dead_time_long; ``settle`` bench, rows settling
+       and settle_p2_error.
+   * - V3
+     - The summing node's common mode fell during evaluation, the StrongARMs' reference pairs
+       took the tails, and the quantizer worked as three levels.
+     - blocks loop_corners and SNDR
+     - A static preamplifier per comparator behind coupling capacitors, reset to the ladder taps
+       by done while y is held at zero.
+     - ``loop`` bench, rows loop_comparator_activity and loop_thresholds at every corner;
+       ``quantizer`` bench, row quantizer_thresholds.
+   * - V4
+     - At ss_cold x1 swung to 1.6 FS and the tone was 5.7 dB off; the loop did not follow its
+       equations, and the test-mode ring grew.
+     - blocks loop_corners and calibration
+     - c1, g, c2, a1, a2, the DAC levels, the thresholds and the pole radius are fitted to
+       every loop run. The fit found the c2 bank's switches too slow at ss_cold, which were
+       resized.
+     - ``loop`` bench, rows loop_coefficients and loop_resonator at every corner;
+       ``tests/test_coefficients.py``.
+   * - V5
+     - The ota bench rebuilt both integrators in 600 lines, and three cells came from generator
+       scripts.
+     - blocks the OTA rows on the extracted layout
+     - Both integrators bring their OTA gates out as a pin pair. The bench instantiates the
+       cells and breaks the loop there by Middlebrook's double injection. Every cell is
+       hand-written.
+     - ``ota`` bench, rows ota_gain, ota_phase_margin and ota_hold_phase_margin.
+   * - V6
+     - loop_small spent a second 300-clock run, and a 128-clock ring count resolves 4 % where
+       model_agreement needs 0.5 %.
+     - costs CPU, blocks model_agreement
+     - loop_small dropped for the fitted notch. Ring frequency and pole radius fitted to x1 at
+       the end of each p2 over 64 clocks.
+     - ``loop`` bench, row loop_resonator; ``ring`` bench, row ring_growth;
+       ``tests/test_ring_fit.py``.
+   * - V7
+     - With short dead time p2 could start before an ss_cold decision, so the summer reset would
+       collapse y under an undecided comparator.
+     - blocks the thresholds
+     - p2 starts at the later of the dead time and the quantizer's done, with a delay-line
+       fallback.
+     - ``loop`` bench, figure p2_gap_max_ns and rows loop_thresholds and loop_coefficients at
+       ss_cold; ``settle`` bench.
+   * - V8
+     - A ring growing 0.09 % a clock is 2.5 times larger after 1028 clocks and clips x1.
+     - blocks model_agreement and the notch rows
+     - First integrator's error at the end of p2 held to 0.15 %. Ring amplitude after 1028
+       clocks 0.3 to 1.5 times its start.
+     - ``settle`` bench, row settle_p2_error; ``ring`` bench, row ring_growth at every corner.
+   * - V9
+     - model_agreement has no corner limit, so the ring runs at four corners, and slow corners
+       spent 45 clocks on common-mode start-up.
+     - CI time
+     - The ring and loop benches start from the common mode. The ring is counted in the
+       budget at four corners.
+     - Timed runs below.
+   * - V10
+     - 6 mS in the first OTA and the same cell in the second would pass 5.4 mW.
+     - blocks power or settling
+     - The second OTA is the first at half size (scale 0.5).
+     - ``loop`` bench, row power; ``settle`` bench.
 
 Timed runs
 ----------
