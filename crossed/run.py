@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("crossed/crossed.toml")
-BENCHES = ["comparator", "ota", "cmfb", "settle", "summer", "dac",
+BENCHES = ["comparator", "quantizer", "ota", "cmfb", "settle", "summer", "dac",
            "mismatch_fe", "mismatch_be", "mismatch_summer"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$")
 
