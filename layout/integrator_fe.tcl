@@ -54,12 +54,8 @@ set row_gap 0.6
 
 # Quiet nets run beside nothing but quiet nets of their own group, with an
 # empty track or a wider gap towards anything else: the summing nodes and
-# every top plate, which joins its summing node in p2, and the OTA gates.
-set quiet [dict create sump P cs_tp P sumn N cs_tn N gatep G gaten G]
-foreach bit {5 4 3 2 1 0} {
-    dict set quiet t${bit}p P
-    dict set quiet t${bit}n N
-}
+# the top plates that join them in p2, and the OTA gates.
+set quiet [dict create sump P cs_tp P topp P sumn N cs_tn N topn N gatep G gaten G]
 proc group_of {net} {
     if {[dict exists $::quiet $net]} { return [dict get $::quiet $net] }
     return ""
@@ -175,6 +171,7 @@ proc fet_row {name body devices} {
     foreach line [split $devices \n] {
         set line [string trim $line]
         if {$line eq ""} { continue }
+        if {[llength $line] != 8} { error "row $name: bad device line '$line'" }
         lassign $line inst model w l nf d g s
         lappend items [dict create inst $inst model $model w $w l $l nf $nf d $d g $g s $s]
     }
@@ -774,7 +771,7 @@ fet_row ota_p vdd {
     strn_p   pfet_01v8_lvt 8    0.35 1  cs_tn p1eb vcm
 }
 
-# DECODE AND BANK SELECT LOGIC
+# DECODE AND SELECT INVERTERS
 set decode_n {
     testi_n  nfet_01v8 0.42 0.15 1  testb test vss
     cleari_n nfet_01v8 0.42 0.15 1  clearb clear vss
@@ -796,67 +793,49 @@ set decode_p {
     hld_pi   pfet_01v8 4    0.15 1  hld hldb vdd
 }
 
-# Each bit's top plates follow p2 and its bottom plates p2d, gated by its G pin
 set logic_n $decode_n
 set logic_p $decode_p
 foreach bit {5 4 3 2 1 0} {
     append logic_n "
-    sel${bit}_na nfet_01v8 1 0.15 1  top${bit}b p2 sel${bit}_m
-    sel${bit}_nb nfet_01v8 1 0.15 1  sel${bit}_m g${bit} vss
-    sel${bit}_ni nfet_01v8 2 0.15 1  top${bit} top${bit}b vss
-    drv${bit}_na nfet_01v8 1 0.15 1  bot${bit}b p2d drv${bit}_m
-    drv${bit}_nb nfet_01v8 1 0.15 1  drv${bit}_m g${bit} vss
-    drv${bit}_ni nfet_01v8 2 0.15 1  bot${bit} bot${bit}b vss"
+    gi${bit}_n nfet_01v8 0.42 0.15 1  g${bit}b g${bit} vss"
     append logic_p "
-    sel${bit}_pa pfet_01v8 1 0.15 1  top${bit}b p2 vdd
-    sel${bit}_pb pfet_01v8 1 0.15 1  top${bit}b g${bit} vdd
-    sel${bit}_pi pfet_01v8 4 0.15 1  top${bit} top${bit}b vdd
-    drv${bit}_pa pfet_01v8 1 0.15 1  bot${bit}b p2d vdd
-    drv${bit}_pb pfet_01v8 1 0.15 1  bot${bit}b g${bit} vdd
-    drv${bit}_pi pfet_01v8 4 0.15 1  bot${bit} bot${bit}b vdd"
+    gi${bit}_p pfet_01v8 0.84 0.15 1  g${bit}b g${bit} vdd"
 }
 fet_row logic_n vss $logic_n
 fet_row logic_p vdd $logic_p
 
 # BANK G SWITCHES
-# bit: NMOS width (L 0.15), PMOS width (L 0.35), PMOS fingers
-set bank_switches {
-    5 {8    16   2}
-    4 {4    8    1}
-    3 {2    4    1}
-    2 {1    2    1}
-    1 {0.5  1.0  1}
-    0 {0.42 0.84 1}
-}
-
-# The P side's top-plate switches sit at the left end and the N side's at the
-# right end, next to their buses, with the bottom-plate switches between.
-set bank_n ""
-set bank_p ""
-foreach {plate side bits} {top p {5 4 3 2 1 0} bottom p {5 4 3 2 1 0} bottom n {0 1 2 3 4 5} top n {0 1 2 3 4 5}} {
+# Fingers stop at 16 um, since each one is a device of its own in the
+# extracted netlist. Each side runs from its top-plate switches at the outer
+# end, next to its bus, through the bottom bus switches to the bit switches.
+proc bank_side {side bits} {
+    set n "
+    tr${side}_n nfet_01v8_lvt 8  0.15 1  top$side p1e vcm
+    ts${side}_n nfet_01v8_lvt 16 0.15 1  top$side p2 sum$side
+    br${side}_n nfet_01v8_lvt 8  0.15 1  bus$side p1d vcm
+    bd${side}_n nfet_01v8_lvt 16 0.15 1  bus$side p2d x2$side"
+    set p "
+    tr${side}_p pfet_01v8_lvt 16 0.35 1  top$side p1eb vcm
+    ts${side}_p pfet_01v8_lvt 32 0.35 2  top$side p2b sum$side
+    br${side}_p pfet_01v8_lvt 16 0.35 1  bus$side p1db vcm
+    bd${side}_p pfet_01v8_lvt 32 0.35 2  bus$side p2db x2$side"
     foreach bit $bits {
-        lassign [dict get $bank_switches $bit] wn wp nf
-        set t t$bit$side
-        set b b$bit$side
-        if {$plate eq "top"} {
-            append bank_n "
-            tr$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t p1e vcm
-            ts$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $t top$bit sum$side"
-            append bank_p "
-            tr$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t p1eb vcm
-            ts$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $t top${bit}b sum$side"
-        } else {
-            append bank_n "
-            br$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b p1d vcm
-            bd$bit${side}_n nfet_01v8_lvt $wn 0.15 1  $b bot$bit x2$side"
-            append bank_p "
-            br$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b p1db vcm
-            bd$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  $b bot${bit}b x2$side"
-        }
+        set wn [dict get {5 16 4 8 3 4 2 2 1 1 0 0.84} $bit]    ;# select and hold NMOS
+        set wp [expr {2 * $wn}]
+        set nf [expr {$wp > 16 ? 2 : 1}]
+        append n "
+    s$bit${side}_n nfet_01v8_lvt $wn 0.15 1  b$bit$side g$bit bus$side
+    h$bit${side}_n nfet_01v8_lvt $wn 0.15 1  b$bit$side g${bit}b vcm"
+        append p "
+    s$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  b$bit$side g${bit}b bus$side
+    h$bit${side}_p pfet_01v8_lvt $wp 0.35 $nf  b$bit$side g$bit vcm"
     }
+    return [list $n $p]
 }
-fet_row bank_n vss $bank_n
-fet_row bank_p vdd $bank_p
+lassign [bank_side p {5 4 3 2 1 0}] bank_n bank_p
+lassign [bank_side n {0 1 2 3 4 5}] right_n right_p
+fet_row bank_n vss "$bank_n\n[join [lreverse [split $right_n \n]] \n]"
+fet_row bank_p vdd "$bank_p\n[join [lreverse [split $right_p \n]] \n]"
 
 # CAPACITOR ARRAY
 # Cs1, Ci1 and the g bank share one 2.645 um unit. The core is 16 by 16 and
@@ -867,9 +846,9 @@ fet_row bank_p vdd $bank_p
 # the P side, lower case the N side.
 array set plates {
     S {cs_tp cs_bp}  s {cs_tn cs_bn}  I {sump outp}  i {sumn outn}
-    A {t5p b5p}      a {t5n b5n}      B {t4p b4p}    b {t4n b4n}
-    C {t3p b3p}      c {t3n b3n}      D {t2p b2p}    d {t2n b2n}
-    E {t1p b1p}      e {t1n b1n}      F {t0p b0p}    f {t0n b0n}
+    A {topp b5p}     a {topn b5n}     B {topp b4p}   b {topn b4n}
+    C {topp b3p}     c {topn b3n}     D {topp b2p}   d {topn b2n}
+    E {topp b1p}     e {topn b1n}     F {topp b0p}   f {topn b0n}
     X {- -}
 }
 set unit_side 2.645
