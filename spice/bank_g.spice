@@ -8,6 +8,8 @@
 * feedback factor is that of G = 63 (about 0.19) at every code and in test
 * mode, and its settling error acts as the same gain error on g at every code.
 * Each unit is 2.645 um square, 15.625 fF with the kit's 0.15 um edge term.
+* The bank is drawn inside the first integrator, so its plate and wire loads
+* come from that cell's extracted layout.
 
 * SELECT INVERTERS
 xm_gi5_n g5b g5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,16 +31,12 @@ xm_trp_n topp p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 xm_trp_p topp p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tsp_n topp p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tsp_p topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 63 top plates and their route, about 3 % of the bank
-ct_p topp vss 35f
 
 * BOTTOM BUS, P SIDE
 xm_bdp_n busp p2d x2p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_bdp_p busp p2db x2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_brp_n busp p1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_brp_p busp p1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 150 um of metal 2 along the six bits
-cw_busp busp vss 12f
 
 * BIT 5, 32 UNITS, P SIDE
 * term -g x2
@@ -74,8 +72,6 @@ xc_5p28 topp b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p29 topp b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p30 topp b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5p31 topp b5p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_5p b5p vss 30f
 * Select switches are twice the width that the bit alone would need,
 * because they sit in series with the bus switch. The hold switches are as
 * wide: a deselected bit's top plates follow the summing node in p2, so its
@@ -103,8 +99,6 @@ xc_4p12 topp b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p13 topp b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p14 topp b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4p15 topp b4p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_4p b4p vss 15f
 xm_s4p_n b4p g4 busp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_s4p_p b4p g4b busp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_h4p_n b4p g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -120,8 +114,6 @@ xc_3p4 topp b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p5 topp b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p6 topp b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3p7 topp b3p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_3p b3p vss 7.5f
 xm_s3p_n b3p g3 busp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_s3p_p b3p g3b busp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_h3p_n b3p g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -133,8 +125,6 @@ xc_2p0 topp b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p1 topp b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p2 topp b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2p3 topp b2p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_2p b2p vss 3.75f
 xm_s2p_n b2p g2 busp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_s2p_p b2p g2b busp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_h2p_n b2p g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -144,8 +134,6 @@ xm_h2p_p b2p g2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 * term -g x2
 xc_1p0 topp b1p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_1p1 topp b1p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_1p b1p vss 1.88f
 xm_s1p_n b1p g1 busp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_s1p_p b1p g1b busp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_h1p_n b1p g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,8 +142,6 @@ xm_h1p_p b1p g1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * BIT 0, 1 UNIT, P SIDE
 * term -g x2
 xc_0p0 topp b0p sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_0p b0p vss 0.938f
 xm_s0p_n b0p g0 busp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s0p_p b0p g0b busp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm_h0p_n b0p g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,16 +153,12 @@ xm_trn_n topn p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 xm_trn_p topn p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tsn_n topn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tsn_p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 63 top plates and their route, about 3 % of the bank
-ct_n topn vss 35f
 
 * BOTTOM BUS, N SIDE
 xm_bdn_n busn p2d x2n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_bdn_p busn p2db x2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_brn_n busn p1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_brn_p busn p1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 150 um of metal 2 along the six bits
-cw_busn busn vss 12f
 
 * BIT 5, 32 UNITS, N SIDE
 * term -g x2
@@ -212,8 +194,6 @@ xc_5n28 topn b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n29 topn b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n30 topn b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_5n31 topn b5n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_5n b5n vss 30f
 * Select switches are twice the width that the bit alone would need,
 * because they sit in series with the bus switch. The hold switches are as
 * wide: a deselected bit's top plates follow the summing node in p2, so its
@@ -241,8 +221,6 @@ xc_4n12 topn b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n13 topn b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n14 topn b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_4n15 topn b4n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_4n b4n vss 15f
 xm_s4n_n b4n g4 busn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_s4n_p b4n g4b busn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_h4n_n b4n g4b vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -258,8 +236,6 @@ xc_3n4 topn b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n5 topn b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n6 topn b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_3n7 topn b3n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_3n b3n vss 7.5f
 xm_s3n_n b3n g3 busn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_s3n_p b3n g3b busn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_h3n_n b3n g3b vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -271,8 +247,6 @@ xc_2n0 topn b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n1 topn b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n2 topn b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_2n3 topn b2n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_2n b2n vss 3.75f
 xm_s2n_n b2n g2 busn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_s2n_p b2n g2b busn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_h2n_n b2n g2b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -282,8 +256,6 @@ xm_h2n_p b2n g2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 * term -g x2
 xc_1n0 topn b1n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_1n1 topn b1n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_1n b1n vss 1.88f
 xm_s1n_n b1n g1 busn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_s1n_p b1n g1b busn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_h1n_n b1n g1b vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -292,8 +264,6 @@ xm_h1n_p b1n g1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * BIT 0, 1 UNIT, N SIDE
 * term -g x2
 xc_0n0 topn b0n sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 % of the bit
-cb_0n b0n vss 0.938f
 xm_s0n_n b0n g0 busn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s0n_p b0n g0b busn vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm_h0n_n b0n g0b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -2,12 +2,9 @@
 
 * The OTA gates (gatep, gaten) are pins of their own, joined to the summing
 * nodes one level up, so a loop-gain probe can break the loop between them.
+* This cell is drawn, so its wire and bottom-plate loads come from the
+* extracted layout and none are estimated here.
 xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota
-* Bottom plates of the OTA's CMFB capacitors, about 6 % of each, estimated
-* here while this cell is simulated as a schematic.
-cpar_sense xota.cmfb vss 12f
-cpar_fly_p xota.fly_p_c vss 6f
-cpar_fly_n xota.fly_n_c vss 6f
 xbank sump sumn x2p x2n vcm g5 g4 g3 g2 g1 g0 p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db lat vdd vss bank_g
 
 * TEST AND CLEAR DECODE
@@ -64,9 +61,6 @@ xc_sp28 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp29 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp30 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp31 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 %
-cb_sp cs_bp vss 30f
-ct_sp cs_tp vss 16f
 * LVT switches: 8 um NMOS on the 0.5 pF paths keeps RC near 0.1 ns, the top
 * plate reset has all of p1 and is half that
 xm_strp_n cs_tp p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,9 +108,6 @@ xc_sn28 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sn29 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sn30 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sn31 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* bottom plates about 6 %, top plate and wiring about 3 %
-cb_sn cs_bn vss 30f
-ct_sn cs_tn vss 16f
 xm_strn_n cs_tn p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_strn_p cs_tn p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_stsn_n cs_tn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -161,8 +152,6 @@ xc_ip28 sump outp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_ip29 sump outp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_ip30 sump outp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_ip31 sump outp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* Ci1 bottom plates on the output, about 6 %
-cb_ip outp vss 30f
 * CLEAR switch, only needs to discharge Ci1 within a clock
 xm_clrp_n sump clear outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_clrp_p sump clearb outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -200,16 +189,7 @@ xc_in28 sumn outn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_in29 sumn outn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_in30 sumn outn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_in31 sumn outn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* Ci1 bottom plates on the output, about 6 %
-cb_in outn vss 30f
 xm_clrn_n sumn clear outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_clrn_p sumn clearb outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRING
-* summing nodes about 20 fF each, outputs about 15 fF each
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
 
 .ends integrator_fe
