@@ -233,7 +233,6 @@ proc row_pins {row} {
         set x [dict get $item x]
         set dy [dict get $item dy]
         if {[dict get $row kind] eq "MIM"} {
-            if {[dict get $item top] eq "-"} { continue }
             set side [dict get $row side]
             lassign [dict get $g top] tx ty
             if {$side eq "up"} { set ty [dict get $g pad_top] }
@@ -579,12 +578,6 @@ proc draw {plan ports} {
             box values 0 0 0 0
             getcell [dict get $item cell] child 0 0 parent [U $x] [U $dy]
             identify [dict get $item inst]
-            if {[dict get $row kind] eq "MIM" && [dict get $item top] eq "-"} {
-                lassign [dict get $item geometry pad] a b c d
-                lassign [dict get $item geometry contact] e
-                rect metal4 [expr {$x + $c}] [expr {$dy + ($b + $d) / 2 - 0.3}] \
-                    [expr {$x + $e}] [expr {$dy + ($b + $d) / 2 + 0.3}]
-            }
             if {[dict get $row kind] eq "FET"} {
                 set well [dict get [dict get $item geometry] well]
                 if {$well ne {}} {
@@ -841,15 +834,16 @@ fet_row bank_p vdd "$bank_p\n[join [lreverse [split $right_p \n]] \n]"
 # Cs1, Ci1 and the g bank share one 2.645 um unit. The core is 16 by 16 and
 # point-symmetric about its centre (row r, column c against 15 - r, 15 - c),
 # so each group's centroid is the array's, except bit 0, whose single P and N
-# units sit next to the centre. A ring of dummies surrounds it; a dummy's
-# plates are joined to each other on metal4 and left floating. Upper case is
-# the P side, lower case the N side.
+# units sit next to the centre. A ring of dummies surrounds it. Both plates
+# of a dummy go to vss, because a floating plate leaves the operating point
+# singular and ngspice then starts the transient without the benches' .ic
+# values. Upper case is the P side, lower case the N side.
 array set plates {
     S {cs_tp cs_bp}  s {cs_tn cs_bn}  I {sump outp}  i {sumn outn}
     A {topp b5p}     a {topn b5n}     B {topp b4p}   b {topn b4n}
     C {topp b3p}     c {topn b3n}     D {topp b2p}   d {topn b2n}
     E {topp b1p}     e {topn b1n}     F {topp b0p}   f {topn b0n}
-    X {- -}
+    X {vss vss}
 }
 set unit_side 2.645
 set core {
