@@ -107,9 +107,13 @@ cd0 d0 0 20f
 * leave the OTA outputs near the supply and the CMFB lines near ground, and
 * the first tens of clocks would be common-mode start-up. The outputs start
 * at vcm and each CMFB line near the bias that holds them there (vbn, 0.67
-* to 0.73 V over the corners). A missing node is only a warning in ngspice.
+* to 0.73 V over the corners). The first integrator runs as its flat
+* extracted netlist, where the CMFB line is xota_cmfb. Inner names are mapped
+* onto an extraction only for cells placed in the deck itself, not for one
+* inside the modulator, so the flat name is written here. A missing node is
+* only a warning in ngspice, so check the run log after renaming anything.
 .ic v(xmodulator.x1p)=0.9 v(xmodulator.x1n)=0.9 v(xmodulator.x2p)=0.9 v(xmodulator.x2n)=0.9
-+ v(xmodulator.xfe.xota.cmfb)=0.7 v(xmodulator.xbe.xota.cmfb)=0.7
++ v(xmodulator.xfe.xota_cmfb)=0.7 v(xmodulator.xbe.xota.cmfb)=0.7
 
 xmodulator vdd 0 clk inp inn vrefp vrefn vcm ibias g5 g4 g3 g2 g1 g0 c2_3 c2_2 c2_1 c2_0
 + a2_5 a2_4 a2_3 a2_2 a2_1 a2_0 test kick clear d3 d2 d1 d0 modulator
