@@ -14,6 +14,12 @@ first integrator settling in the loop's own phases, 0.5 V differential step
 .include spice/integrator_be.spice
 .include spice/quantizer.spice
 
+* On the extracted first integrator the operating point with these .ic values
+* sat in true gmin stepping for over 20 minutes at tt. A 1 Tohm shunt on every
+* node lets dynamic gmin stepping finish, and it is far too weak to move a
+* 150 ns transient.
+.option rshunt=1e12
+
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}
 vcm_source vcm_src 0 0.9
