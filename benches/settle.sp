@@ -15,10 +15,12 @@ first integrator settling in the loop's own phases, 0.5 V differential step
 .include spice/quantizer.spice
 
 * On the extracted first integrator the operating point with these .ic values
-* sat in true gmin stepping for over 20 minutes at tt. A 1 Tohm shunt on every
-* node lets dynamic gmin stepping finish, and it is far too weak to move a
-* 150 ns transient.
-.option rshunt=1e12
+* sat in true gmin stepping for over 20 minutes at tt, and at ss_hot every
+* stepping failed, so ngspice fell back to its transient operating point and
+* dropped the .ic values. With a 1 Tohm shunt on every node (far too weak to
+* move a 150 ns transient) and these iteration limits, source stepping
+* converges at tt and ss_hot in under 5 minutes.
+.option rshunt=1e12 itl1=500 gminsteps=40
 
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}
