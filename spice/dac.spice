@@ -217,18 +217,18 @@ cbp_1p bp1 vss 8.5f
 cbp_1n bn1 vss 8.5f
 cbp_0p bp0 vss 8.5f
 cbp_0n bn0 vss 8.5f
-* Plate-to-plate edge coupling of each drawn unit, which the kit's MIM model
-* leaves out: 0.835 fF a unit in the extraction of the same unit in the first
-* integrator, where Cs1 and the g bank carry it. 6.7 fF a branch keeps the
-* DAC at a quarter of Cs1.
-cpe_3p topp bp3 6.7f
-cpe_3n topn bn3 6.7f
-cpe_2p topp bp2 6.7f
-cpe_2n topn bn2 6.7f
-cpe_1p topp bp1 6.7f
-cpe_1n topn bn1 6.7f
-cpe_0p topp bp0 6.7f
-cpe_0n topn bn0 6.7f
+* Plate-to-plate coupling of a drawn unit and its route, which the kit's MIM
+* model leaves out. In the extracted first integrator Cs1 carries 1.28 fF a
+* unit above its model value (0.835 fF of it in a lone unit). These units
+* will be drawn the same way, so each branch carries eight times that.
+cpe_3p topp bp3 10.2f
+cpe_3n topn bn3 10.2f
+cpe_2p topp bp2 10.2f
+cpe_2n topn bn2 10.2f
+cpe_1p topp bp1 10.2f
+cpe_1n topn bn1 10.2f
+cpe_0p topp bp0 10.2f
+cpe_0n topn bn0 10.2f
 * top-plate net across the four branches, about 100 um of metal 4
 cw_topp topp vss 10f
 cw_topn topn vss 10f
