@@ -44,10 +44,12 @@ xlat clk lat vdd vss phases_inv wn=4 wp=12
 
 * DEAD TIME
 * Each side starts once the other side's last line (p1d, p2d) has fallen
-* through a three-inverter sense, whose long middle stage sets most of the
-* dead time.
+* through a three-inverter sense. On the p2 to p1 edge the sense is minimum
+* length, because the extracted first integrator's load on p2d already gives
+* 0.55 ns at ss_hot; the p1 to p2 edge also waits for done, so its middle
+* stage stays long.
 xs1a p2d s1a vdd vss phases_inv wn=0.42 wp=1
-xs1b s1a s1b vdd vss phases_inv wn=0.42 wp=1 l=0.5
+xs1b s1a s1b vdd vss phases_inv wn=0.42 wp=1 l=0.15
 xs1c s1b p2off vdd vss phases_inv wn=0.42 wp=1
 xs2a p1d s2a vdd vss phases_inv wn=0.42 wp=1
 xs2b s2a s2b vdd vss phases_inv wn=0.42 wp=1 l=0.6
