@@ -90,6 +90,8 @@ meas tran base1 find cm1 at=1.6048u
 meas tran base2 find cm2 at=1.6048u
 let step1 = (kick1 - base1)*1e3
 let step2 = (kick2 - base2)*1e3
+echo "cm_step_x1_mv = $&step1"
+echo "cm_step_x2_mv = $&step2"
 
 * one sample a clock, 0.2 ns before CLK rises
 linearize cm1 cm2
@@ -109,8 +111,6 @@ let slast = max(vecmax(t*off1*post), vecmax(t*off2*post))
 let clocks = max((slast + 20n - 1.605u)/20n, 0)
 let cmf1 = fin1*1e3
 let cmf2 = fin2*1e3
-echo "cm_step_x1_mv = $&step1"
-echo "cm_step_x2_mv = $&step2"
 echo "cm_final_x1_mv = $&cmf1"
 echo "cm_final_x2_mv = $&cmf2"
 * A common mode still outside 10 mV at the last sample before the kick
