@@ -204,16 +204,21 @@ listed in ``signoff/pending`` until it lands.
 Timed runs
 ----------
 
-Run times were measured on this machine in a whole ``signoff run`` from a clean clone, with one
-ngspice thread a run and up to eight runs sharing its eight cores.
+These are benchmarks, not timed tests. Each time is ngspice's user CPU time for one run on one
+thread, measured with ``time`` around ``signoff sim signoff/modulator.toml BENCH --corner
+CORNER`` on the schematic, while 10 to 13 other ngspice jobs shared the eight cores, so the same
+run can vary by about 20 % from one hour to the next.
 
-- A 300-clock whole-loop run (``loop`` bench) took 49 minutes at ss_cold, 48 minutes at tt and
-  61 minutes at ff_cold, against the plan's 5 minutes. The modulator has about 900 MOSFETs,
-  twice the plan's estimate, and needs about 300 time points a clock. The note on run time in
-  the design failures gives what was tried.
-- The 128-clock ring (``ring`` bench) took 22 minutes at tt. The 1024-clock count would take
-  over two hours, so CI runs the short one and ``make testmode`` the long one.
-- The whole ``make test`` from a clean clone took 74 minutes on eight cores, well over the
-  30-minute aim. It is set by the whole-loop runs, which start about 12 minutes in, after the
-  first benches. The loop benches stop a run at 80 minutes so that a slow corner cannot push CI
-  past its two hours.
+- The 300-clock whole-loop run (``loop``) took 31.1 minutes at tt, 30.4 at ss_hot, 32.5 at
+  ss_cold and 33.2 at ff_cold with the reference settings (KLU, reltol=1e-3, 0.13 ns maximum
+  step, OTA outputs and CMFB lines started at their common mode). The first cut took 48, 49
+  and 61 minutes. The 20-minute target is not met.
+- abstol=1e-10, vntol=1e-5 and trtol=10 with a 1 ns maximum step took 21.7 minutes at tt and
+  23.6 at ss_cold, but moved the fitted g by 2.8 % at tt and c2 by 1.3 % at ss_cold against the
+  reference settings (``python3 -m measure.compare``), so it was not taken. The tone moved by
+  0.02 dB at tt.
+- The test-mode ring (``ring``, 141 clocks) took 14.3 minutes at tt and 15.1 at ss_cold.
+- A profile of 40 clocks of the first cut at tt put 77 % of the time in device evaluation, at
+  4.1 Newton iterations a point and about 290 accepted and 70 rejected points a clock, most in
+  the nanosecond after each CLK edge. The rebuilt netlist has not been profiled again. Fewer
+  events a clock is the lever left untried.

@@ -112,10 +112,48 @@ Timing and banks
   unit and the shared switches 16 um. Over 50 clocks at ss_cold the fitted c2 went from 0.211 to
   0.248 and the x2 residual from 2.8 to 0.3 mV (scratch copies of ``benches/loop.sp``,
   60 clocks, schematic).
+- **First integrator short of p2 at the slow corners.** In the phases cell's own timing the
+  first integrator took 9.17 ns at ss_hot and 9.05 ns at ss_cold to settle to 0.5 % at G = 63,
+  C2 = 6 (schematic). Every OTA line now runs 25 % above the bias cell's unit density, which
+  gives 8.95 ns at both and 0.39 % left at the end of p2. 41 % gave 8.88 ns, and was not
+  kept because 25 % already leaves the first OTA 55.9 degrees of holding-phase margin at ss_cold
+  on the schematic, against the 55 degree limit. Power at tt went from 4.10 to 4.91 mW.
 - **Device reduction withdrawn.** A first attempt to cut the device count shared the bank top
   plates behind NMOS-only resets at vcm. At ss_cold an 8/0.15 um LVT NMOS near vcm is about
   2.0 kOhm (393 Ohm at tt), so charge was lost and the netlists went back. The later rewrite
   shares the top plates again, with CMOS switches.
+
+Layout of the first integrator
+------------------------------
+
+- **Lost hold switch in the bank rows.** In the layout script the N-side device lines were
+  joined to the P-side lines without a newline, so one hold switch was dropped and LVS reported
+  55 against 56 LVT NMOS. The newline was added, and the script now refuses a device line that
+  does not have exactly eight fields.
+- **Floating dummies broke every .ic.** The dummy units' plates were joined but left floating,
+  which made the operating point singular, and ngspice's fallback transient operating point
+  ignores .ic (x1p started at 1.137 V). Both plates of every dummy now go to vss.
+- **Nested probe not mapped.** signoff renames inner nets only for cells placed directly in the
+  deck, so ``.ic v(xmodulator.xfe.xota.cmfb)`` landed on a missing node. The loop board uses the
+  extracted flat name ``xota_cmfb``.
+- **Settle operating point on the extracted cell.** It sat in gmin stepping for over 20
+  minutes. ``itl1=500 gminsteps=40`` in the settle deck makes source stepping converge in about
+  5 minutes.
+- **DAC against Cs1 on the extracted cell.** Magic extracts about 1.28 fF a unit between Cs1's
+  plates and routes beyond the MIM model's value, which the schematic DAC did not have, so the
+  DAC read 0.231 of Cs1. The DAC branches now carry the same coupling as an estimate, and read
+  0.250 (``mismatch_fe`` at tt, extracted).
+- **g bits on the extracted cell.** Each bit's bottom-plate route couples to the shared top
+  node by an amount that does not scale with the bit (13 fF at bit 5, 1.9 fF at bit 0), and the
+  other side's bottom plates couple into each top node, so g0, g1, g2, g3 and g5 miss their
+  ratio rows at nominal (g5 -0.40 LSB against 0.074). Open, in ``signoff/pending``.
+- **Settling on the extracted cell.** The output carries about 95 fF of coupling to Cs1's bottom
+  plates and the p2 summing node 170 fF to ground, against about 45 and 71 fF estimated, and the
+  first OTA's crossover falls from 180 to 136 MHz at tt. The settling row, met on the schematic
+  at 8.95 ns with the 25 % bias increase, reads 9.13 ns at ss_hot and 9.18 ns at ss_cold on the
+  extracted cell. Routing the outputs as their own groups cut their coupling to the Cs1 bottom
+  plates to 21 to 42 fF but raised their coupling to the summing nodes from 37 to 59 fF, which
+  would pull Cs1/Ci1 down by about 6 %, so it was not kept. Open, in ``signoff/pending``.
 
 Benches and measurements
 ------------------------

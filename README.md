@@ -49,12 +49,12 @@ met, or whose part is not built, are listed in `signoff/pending`, which CI print
 | loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.89 (ss_cold) to 5.06 MHz (ss_hot) (met) | schematic, all four |
 | loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | 1.8 % tt, 1.7 % ss_hot, **2.6 % ff_cold and 5.7 % ss_cold (not met)** | schematic, all four |
 | loop_thresholds: worst fitted threshold | within 10 % | 3.5 % tt, 4.5 % ss_hot, 4.7 % ss_cold, **12.2 % ff_cold (not met)** | schematic, all four |
-| dead time, p2d falling to p1e rising | 0.3 to 0.6 ns | 0.35 (ff_cold) to 0.59 ns (ss_hot) | schematic, all four |
+| dead_time_short and dead_time_long: p2d falling to p1e rising | 0.3 to 0.6 ns | 0.32 at ff_cold to 0.57 ns at ss_hot (met) | extracted, ff_cold and ss_hot, 20-clock runs of the loop deck |
 | ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 67.2 dB at ss_hot (met) | schematic, all four; 70.2 dB extracted at tt |
 | ota_phase_margin, integrating phase | at least 55 deg | 72.7 deg at ff_cold (met) | schematic, all four; 75.4 extracted at tt |
 | ota_hold_phase_margin, holding phase | at least 55 deg | 55.9 deg at ss_cold (met) | schematic, all four; 67.6 extracted at tt |
-| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.95 ns at ss_hot and ss_cold (met) | schematic, ss_hot and ss_cold |
-| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.39 % at ss_hot (not met)** | schematic, ss_hot and ss_cold |
+| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | **9.13 ns at ss_hot and 9.18 ns at ss_cold (not met)**; 8.95 ns at both on the schematic | extracted, ss_hot and ss_cold |
+| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.90 % at ss_hot, 0.66 % at ss_cold (not met)**; 0.39 % on the schematic | extracted, ss_hot and ss_cold |
 | ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | **3.5 at tt (radius 1.0012), 0.013 at ss_cold (radius 0.9958) (not met)** | schematic, tt and ss_cold |
 | testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | schematic, tt |
 | quantizer_thresholds, all four comparators evaluating | within 10 % | 3.0 % tt, 2.0 % ss_cold (met) | schematic |
@@ -63,8 +63,9 @@ met, or whose part is not built, are listed in `signoff/pending`, which CI print
 | capacitor ratios (Cs1/Ci1, c2 bits, DAC units, summer weights, thresholds) | rows in `signoff/modulator.toml` | all met on the schematic; the g bits miss on the extracted cell | schematic and extracted, tt |
 | notch_error at 2, 5 and 10 MHz, sndr_5mhz, model_agreement, loop_calibrated, calibrator and flow rows | | not built (model, calibrator) | |
 
-Loop figures were made before the last change to the phase generator's dead-time delay, which
-`signoff run` repeats on the extracted first integrator at every corner.
+The whole-loop figures come from runs made before the last change to the phase generator's
+dead-time delay and before the first integrator's layout was merged; `signoff run` repeats them
+on the extracted first integrator at every corner.
 
 ## Use
 
