@@ -132,7 +132,7 @@ listed in ``signoff/pending`` until it lands.
      - Benches start from the common mode (.ic on the OTA outputs and CMFB lines). Solver
        settings are taken only when the tone moves under 0.1 dB and the coefficients under
        0.2 %. Device reduction was tried and withdrawn (design failures).
-     - Timed runs below. Not met: the best 300-clock run is 34.5 minutes.
+     - Timed runs below. Not met: the best 300-clock run is 30.4 minutes (ss_hot).
    * - V2
      - 1.7 ns of dead time at tt and 2.1 ns at ss_cold left p2 at 7.7 ns, while the settle bench
        judged an ideal 9 ns window.

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix. Figures are from schematic simulations at
-tt unless a corner is named.
+tt unless a corner or the extracted cell is named.
 
 OTA and integrators
 -------------------
@@ -77,14 +77,15 @@ Phases and the whole loop
   loop runs. Where ngspice cut its step hard, neighbouring points were written with the same
   time at 8 digits. The decks now write 10 digits, and the reader keeps the last of equal time
   stamps and still fails on time that goes backwards.
-- **Run time.** A 300-clock loop run takes about 48 minutes on one thread against the plan's 5.
+- **Run time.** A 300-clock loop run of the first cut took about 48 minutes on one thread
+  against the plan's 5 (31 to 33 minutes now, see the timed runs in the design review).
   The modulator has about 900 MOSFETs and 477 MIM units, twice the plan's estimate, and needs
   about 300 time points a clock at 5 Newton iterations each. KLU and the default reltol already
   save a factor of four against SPARSE at 1e-4. Raising chgtol to 1e-12 halved the points again,
   but the fixed 0.13 ns step then skipped over the comparators' regeneration. The test-mode ring
   showed it: x1 rang cleanly while D[2] took wrong decisions from clock 96 on, and its bits
   differed from a default-chgtol run from the first clocks. chgtol was put back to its default.
-  The rest of the time needs fewer devices (see the design review, R8).
+  The rest of the time needs fewer devices or fewer events a clock (design review, V1).
 
 Timing and banks
 ----------------
@@ -92,9 +93,13 @@ Timing and banks
 - **Dead time ate p2.** The first phase generator had 1.7 ns of dead time at tt and 2.1 ns at
   ss_cold on each edge, so p2 lasted 7.7 ns at ss_cold while the ``settle`` bench judged an
   ideal 9 ns window. The generator was rebuilt with a three-inverter sense of the other side's
-  late line, and p2 waits for the quantizer's done with a delay-line fallback. In the loop at
-  tt the dead time is 0.46 to 0.48 ns (20-clock run of ``benches/loop.sp``, schematic), and the
-  ``settle`` bench now runs in the phases cell's own timing (p2 of 9.4 ns at tt).
+  late line, and p2 waits for the quantizer's done with a delay-line fallback. The ``settle``
+  bench now runs in the phases cell's own timing (p2 of 9.4 ns at tt).
+- **Dead time 0.63 ns at ss_hot.** In the 300-clock loop on the schematic the dead time from
+  p2d to p1e ran from 0.35 ns at ff_cold to 0.63 ns at ss_hot, and the extracted first
+  integrator's load on p2d adds about 0.04 ns. The middle stage of that edge's sense went from
+  0.5 to 0.15 um long, which gives 0.32 ns at ff_cold and 0.55 to 0.57 ns at ss_hot on the
+  extracted cell (20-clock runs of the loop deck).
 - **Late g charge.** x1 kept moving in the p1 after a g step by 0.62 % of the step at tt (0.2 to
   0.9 % at the crossed corners), against 0.002 % for a Cs1 step, because each bit's top-plate
   switch was gated by a decoded AND of p2 and its select bit, which lagged p2 by about 0.5 ns.

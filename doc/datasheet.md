@@ -8,9 +8,9 @@ integrator outputs are summed passively at a five-level flash quantizer, and a c
 feeds the code back into the first integrator. The a2 feedforward weight is chosen with g so that
 the NTF is 1 - (2 - c2 g) z^-1 + z^-2 and the STF is 1.
 
-This revision is a first cut on transistors at the typical corner. The real-number model, the
-start-up calibrator and the layout of the first integrator are not built yet, so every figure
-below comes from schematic simulation, and the rows that need the model are open.
+This revision closes the loop on transistors at all four corners, with the first integrator
+drawn and extracted. The real-number model and the start-up calibrator are not built yet, so
+the rows that need them are open.
 
 ## Pins
 
@@ -31,7 +31,7 @@ below comes from schematic simulation, and the rows that need the model are open
 | D[3:0] | output | thermometer code, D[k] high when y is above threshold k |
 
 D is latched at the start of p2 and holds until the next one. In the whole-loop runs at tt it
-settles within 2.4 ns of CLK falling.
+settled within 2.4 ns of CLK falling in the first cut; it has not been measured since.
 
 ## Band codes
 
@@ -46,22 +46,22 @@ G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
-figure. In short, at tt on the schematic the whole loop passes
-a -6 dBFS tone at 5.078125 MHz within 0.16 dB and a -14 dBFS tone within 0.23 dB, and it draws
-4.77 mW. The OTA rows and the first integrator's settling hold at every corner where they are
-run. The whole-loop tone misses at the slow corners (2.26 dB at ss_hot, 5.73 dB at ss_cold), and
-so does the common-mode settling.
+figure. In short, on the schematic the whole loop passes a -6 dBFS tone at 5.078125 MHz within
+0.05 dB at every corner, uses all five levels and draws 4.91 mW at tt. The OTA rows hold at
+every corner on the schematic and at tt on the extracted first integrator. The first
+integrator's settling misses by about 0.15 ns at the slow corners on the extracted cell, and the
+test-mode ring is not yet held within 0.3 to 1.5 times its start over 1028 clocks.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
-The spectrum above is of the last 256 clocks of the ``loop`` bench at tt on the schematic, from
-the run of `make test`. It was drawn by `python3 -m measure.plots BITSTREAM doc/loop_spectrum_tt.png`
-from that run's bitstream. The resolution is 195 kHz a bin, so it shows the shaped noise around
-the notch only coarsely.
+The spectrum above is of the last 256 clocks of the ``loop`` bench at tt on the schematic
+(`signoff sim signoff/modulator.toml loop --corner tt`, before the last dead-time change). It
+was drawn by `python3 -m measure.plots loop.txt doc/loop_spectrum_tt.png` from that run's
+waveform table. The resolution is 195 kHz a bin, so it shows the shaped noise around the notch
+only coarsely.
 
-The block benches at tt give 1.89 mW for each OTA, 0.25 mW for the bias cell, about 0.7 mW for
-the phase generator with its estimated loads, and 0.09 mW for the four comparators and the
-ladder. These come from separate benches, so they need not add up to the whole-loop figure.
+The block power figures of the first cut (1.89 mW an OTA) no longer hold: both OTAs now run
+25 % above the bias unit, and the second OTA is the first at half size.
 
 ## Test mode
 
@@ -70,15 +70,18 @@ fs/2pi acos((2 - c2 g)/2) and D[2] changes sign twice a period. The count over 1
 2 f0 1024/fs, 205 at the 5 MHz codes. Every top plate switches in test mode as in use, so the
 first integrator's feedback factor, and with it its settling error, is the same in both modes.
 
-On the schematic at tt (`make test`, bench ``ring``) the ring at G = 49 and C2 = 2 gives 25 sign
-changes of D[2] over 128 clocks against 25.6 expected, a ring of 4.88 MHz at that resolution. The
-1024-clock count (`make testmode`) takes over two hours on one thread and has not been run to
-the end yet.
+On the schematic at tt (`signoff sim signoff/modulator.toml ring --corner tt`) the ring at
+G = 49 and C2 = 2 gives 25 sign changes of D[2] over 128 clocks against 25.6 expected, and the
+frequency fitted to x1 over 64 clocks is 5.010 MHz against 5.006 MHz from the codes. Its pole
+radius is 1.0012, so the ring grows. The 1024-clock count (`make testmode`) takes over two hours
+on one thread and has not been run to the end.
 
 ## Known limitations
 
-- The quantizer thresholds sit about 1.4 times high with the real summer, because the summing
-  node's common mode falls when the comparators evaluate while the ladder taps hold.
-- After the kick the test-mode ring grows by about 0.09 % a clock where it should decay slowly.
-- A 300-clock whole-loop run takes about 48 minutes on one thread, about ten times the plan's
-  budget, because the modulator has about 900 MOSFETs.
+- The first integrator settles to 0.5 % in 9.13 to 9.18 ns at the slow corners on the extracted
+  cell, against 9 ns, and leaves 0.7 to 0.9 % of a 0.5 V step at the end of p2.
+- The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
+  top plates by amounts that do not scale with the bit.
+- The test-mode ring grows 0.12 % a clock at tt and decays 0.4 % a clock at ss_cold.
+- The output common modes settle 16 to 28 mV above VCM at the slow corners.
+- A 300-clock whole-loop run takes 30 to 33 minutes on one thread, against 20.
