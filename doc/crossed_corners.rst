@@ -7,6 +7,14 @@ following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 85
 pairings, and a block can fail at one of them while it passes at all four locked corners. We run
 each block's shortest bench once at ten such crossings, outside CI, with ``make crossed``.
 
+The tables and failures below come from the run on the first cut, before the quantizer,
+phase generator and banks were rebuilt and the first integrator drawn. On this revision the
+``ota`` bench has run at all ten crossings with every row met (holding-phase margin 58.9 degrees
+at worst, ss_rclow_cold), and ``cmfb`` at eight, where the common-mode step settles in 3.7 to 5.7
+clocks but the output common modes sit 12 to 36 mV from VCM at seven of them, so no start-up
+figure is printed there. The rest of that run has not finished, and ``signoff/pending`` says
+which benches are still to run.
+
 Corners
 -------
 

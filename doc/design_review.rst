@@ -222,3 +222,7 @@ run can vary by about 20 % from one hour to the next.
   4.1 Newton iterations a point and about 290 accepted and 70 rejected points a clock, most in
   the nanosecond after each CLK edge. The rebuilt netlist has not been profiled again. Fewer
   events a clock is the lever left untried.
+- The whole ``.ci/run`` from a clean clone took 89.7 minutes on eight cores, against the
+  45-minute target and CI's 120. Its only failing item was a pending row that no longer failed,
+  which was then removed. The four whole-loop runs on the extracted first integrator took 50 to
+  71 minutes of wall time each there, and they set the total.
