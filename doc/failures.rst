@@ -181,9 +181,10 @@ Benches and measurements
   echoed first. Its start-up figure could not exceed 609 ns, because it took the last time
   outside 10 mV before the kick even when the common mode never came in; no figure is printed
   in that case now, and cm_startup fails at every corner on the extracted cell.
-- **Comparator offset deck.** With the preamplifier's gates reset by done, the old deck's
-  inputs, which held their value through the reset, cancelled themselves. The deck now drives
-  zero during the reset and the test value while the latch precharges, as the summer does.
+- **Comparator offset deck.** With the preamplifier's gates reset by done, an input held
+  through the reset reaches the gates only as its change since the reset, so the old deck could
+  not read an offset. The deck now drives zero during the reset and the test value while the
+  latch precharges, as the summer does.
 - **Solver settings.** abstol=1e-10, vntol=1e-5, trtol=10 with a 1 ns maximum step moved the
   tone error by 0.02 dB and the coefficients by 0.14 % at tt on the first cut, but on the merged
   netlist it moved the fitted g by 2.8 % at tt and c2 by 1.3 % at ss_cold, so it was not taken.
