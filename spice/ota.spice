@@ -7,21 +7,21 @@
 * in p2 the flying caps are recharged.
 
 * INPUT PAIR
-* about 385 uA each at a gm/Id near 16, so gm is about 6 mS
+* about 480 uA each, so gm is above the 6 mS that 385 uA gave at a gm/Id near 16
 * L = 0.3 keeps their output conductance off the folding node
 xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
 xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
-* 770 uA, 77 bias units
+* 960 uA, 77 bias units of 12.5 uA
 xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={616*scale} l=1 ad={178.6*scale} as={178.6*scale} pd={1233*scale} ps={1233*scale}
 
 * PMOS SOURCES AND CASCODES
-* 550 uA each, 55 bias units; L = 1 for output resistance at 0.25 V of drop.
+* 690 uA each, 55 bias units; L = 1 for output resistance at 0.25 V of drop.
 * Each is two devices, because the kit's models stop at about 1000 um.
 xm_top_a1 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
 xm_top_a2 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
 xm_top_b1 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
 xm_top_b2 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
-* about 165 uA; the folding node is the non-dominant pole, so no longer than
+* about 205 uA; the folding node is the non-dominant pole, so no longer than
 * the gain needs
 xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
 xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
@@ -29,7 +29,7 @@ xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1
 * NMOS CASCODES AND SINKS
 xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
 xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
-* about 165 uA: 10 bias units fixed on vbn and 4 steered by the CMFB, which
+* about 205 uA: 10 bias units fixed on vbn and 4 steered by the CMFB, which
 * keeps the gate load on cmfb small enough for the flying caps to move it
 * quickly
 xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}

@@ -39,7 +39,8 @@ Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and
 `signoff run signoff/modulator.toml`), with the first integrator simulated from its extracted
 layout (capacitance only) and every other cell as a schematic with estimated wire loads; signoff
 prints these as "on the schematic" because the modulator as a whole is not drawn. Schematic
-figures are named as such. Rows that are not met, or whose part is not built, are listed in
+figures are named as such and come from `signoff sim` of the same bench at the same corner
+with the first integrator's layout key taken out. Rows that are not met, or whose part is not built, are listed in
 `signoff/pending`, which CI prints.
 
 | row | limit | result | corners |

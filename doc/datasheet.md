@@ -46,11 +46,11 @@ G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
-figure. In short, on the schematic the whole loop passes a -6 dBFS tone at 5.078125 MHz within
-0.05 dB at every corner, uses all five levels and draws 4.91 mW at tt. The OTA rows hold at
-every corner on the schematic and at tt on the extracted first integrator. The first
-integrator's settling misses by about 0.15 ns at the slow corners on the extracted cell, and the
-test-mode ring is not yet held within 0.3 to 1.5 times its start over 1028 clocks.
+figure. In short, in `make test` with the first integrator extracted, the whole loop passes a
+-6 dBFS tone at 5.078125 MHz within 0.25 dB at every corner, uses all five levels and draws
+5.06 mW at tt. The OTA rows hold at every corner. The first integrator's settling misses by
+0.12 to 0.18 ns at the slow corners, and the test-mode ring is not yet held within 0.3 to 1.5
+times its start over 1028 clocks.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
