@@ -152,13 +152,29 @@ Layout of the first integrator
   node by an amount that does not scale with the bit (13 fF at bit 5, 1.9 fF at bit 0), and the
   other side's bottom plates couple into each top node, so g0, g1, g2, g3 and g5 miss their
   ratio rows at nominal (g5 -0.40 LSB against 0.074). Open, in ``signoff/pending``.
-- **Settling on the extracted cell.** The output carries about 95 fF of coupling to Cs1's bottom
+- **Settling on the extracted cell.** The output carried about 95 fF of coupling to Cs1's bottom
   plates and the p2 summing node 170 fF to ground, against about 45 and 71 fF estimated, and the
-  first OTA's crossover falls from 180 to 136 MHz at tt. The settling row, met on the schematic
-  at 8.95 ns with the 25 % bias increase, reads 9.13 ns at ss_hot and 9.18 ns at ss_cold on the
-  extracted cell. Routing the outputs as their own groups cut their coupling to the Cs1 bottom
-  plates to 21 to 42 fF but raised their coupling to the summing nodes from 37 to 59 fF, which
-  would pull Cs1/Ci1 down by about 6 %, so it was not kept. Open, in ``signoff/pending``.
+  first OTA's crossover fell from 180 to 136 MHz at tt. The settling row, met on the schematic
+  at 8.95 ns with the 25 % bias increase, read 9.13 ns at ss_hot and 9.18 ns at ss_cold on the
+  extracted cell, with 0.90 % of the step left at the end of p2 at G = 63, C2 = 6 (ss_hot).
+  Routing the outputs as their own groups cut their coupling to the Cs1 bottom plates to 21 to
+  42 fF but raised their coupling to the summing nodes from 37 to 59 fF, which would pull
+  Cs1/Ci1 down by about 6 %, so it was not kept. Single changes were then tried on the extracted
+  netlist of the settle bench at ss_hot (error at the end of p2, G = 63, C2 = 6): 15 % more
+  bias 0.77 %, sense caps of half the area 0.86 %, the output-to-Cs1 coupling deleted from the
+  netlist 0.73 %, an input
+  pair 1.5 times as wide 0.77 %, 120 uA more folding current a side 0.98 % (worse). The fix
+  takes four of them together: Cs1 and Ci1 in rows of their own in the array (coupling 35 fF),
+  the c2 bank's unit halved to 25 fF (it loads x1 through all of p2), the input pair 2.2 times
+  as wide, and 10 % more current in the first OTA only, with the sense caps at about half the
+  flying caps. Settling is now 8.77 ns at ss_hot and 8.89 ns at ss_cold on the extracted cell
+  (``signoff sim signoff/modulator.toml settle --corner ss_hot``, and ``ss_cold``).
+- **Output common mode above vcm.** The OTA's sinks held 14 bias units where the PMOS sources
+  less half the tail needed 16.5, so the CMFB gate sat above vbn and the outputs 40 to 60 mV
+  above vcm on the extracted cell (16 to 28 mV on the schematic), and cm_startup printed no
+  figure. The fixed sinks now make up the difference (14 fixed and 4 steered units against
+  18 needed); on the extracted settle netlist at ss_hot x1 then sat 7 mV below vcm, from 45 mV
+  above.
 
 Benches and measurements
 ------------------------

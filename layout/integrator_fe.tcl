@@ -682,12 +682,12 @@ set ports {up un x2p x2n sump sumn gatep gaten outp outn vcm g5 g4 g3 g2 g1 g0 t
 
 # CMFB AND HOLD CAPACITORS
 mim_row ota_caps up {
-    {sense_p 6.92 outp cmfb}
-    {fly_p   6.92 fly_p_o fly_p_c}
+    {sense_p 5.14 outp cmfb}
+    {fly_p   7.26 fly_p_o fly_p_c}
     {hold_p  20   hold_p vss}
     {hold_n  20   hold_n vss}
-    {fly_n   6.92 fly_n_o fly_n_c}
-    {sense_n 6.92 outn cmfb}
+    {fly_n   7.26 fly_n_o fly_n_c}
+    {sense_n 5.14 outn cmfb}
 }
 
 # OTA, CMFB AND INPUT SWITCHES
@@ -710,18 +710,18 @@ fet_row ota_n vss {
     fpc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_p_c
     rpc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_p_c
     i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
-    tail_a   nfet_01v8     308  1    7  tail vbn vss
-    inp_a    nfet_01v8_lvt 40   0.3  1  fold_a gaten tail
-    inn_a    nfet_01v8_lvt 40   0.3  1  fold_b gatep tail
-    inn_b    nfet_01v8_lvt 40   0.3  1  fold_b gatep tail
-    inp_b    nfet_01v8_lvt 40   0.3  1  fold_a gaten tail
-    tail_b   nfet_01v8     308  1    7  tail vbn vss
-    sink_a   nfet_01v8     80   1    2  sink_a vbn vss
+    tail_a   nfet_01v8     340  1    8  tail vbn vss
+    inp_a    nfet_01v8_lvt 88   0.3  2  fold_a gaten tail
+    inn_a    nfet_01v8_lvt 88   0.3  2  fold_b gatep tail
+    inn_b    nfet_01v8_lvt 88   0.3  2  fold_b gatep tail
+    inp_b    nfet_01v8_lvt 88   0.3  2  fold_a gaten tail
+    tail_b   nfet_01v8     340  1    8  tail vbn vss
+    sink_a   nfet_01v8     112  1    2  sink_a vbn vss
     cm_a     nfet_01v8     32   1    1  sink_a cmfb vss
-    nc_a     nfet_01v8     56   0.35 2  outn vbnc sink_a
-    nc_b     nfet_01v8     56   0.35 2  outp vbnc sink_b
+    nc_a     nfet_01v8     62   0.35 2  outn vbnc sink_a
+    nc_b     nfet_01v8     62   0.35 2  outp vbnc sink_b
     cm_b     nfet_01v8     32   1    1  sink_b cmfb vss
-    sink_b   nfet_01v8     80   1    2  sink_b vbn vss
+    sink_b   nfet_01v8     112  1    2  sink_b vbn vss
     i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
     rnc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_n_c
     fnc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_n_c
@@ -746,12 +746,12 @@ fet_row ota_p vdd {
     fpo_p    pfet_01v8_lvt 1    0.35 1  outp ota_p1b fly_p_o
     rpo_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_p_o
     i1p      pfet_01v8     2    0.15 1  ota_p1b p1 vdd
-    top_a1   pfet_01v8     440  1    10 fold_a vbp vdd
-    top_b1   pfet_01v8     440  1    10 fold_b vbp vdd
-    pc_a     pfet_01v8     90   0.5  2  outn vbpc fold_a
-    pc_b     pfet_01v8     90   0.5  2  outp vbpc fold_b
-    top_b2   pfet_01v8     440  1    10 fold_b vbp vdd
-    top_a2   pfet_01v8     440  1    10 fold_a vbp vdd
+    top_a1   pfet_01v8     484  1    10 fold_a vbp vdd
+    top_b1   pfet_01v8     484  1    10 fold_b vbp vdd
+    pc_a     pfet_01v8     99   0.5  2  outn vbpc fold_a
+    pc_b     pfet_01v8     99   0.5  2  outp vbpc fold_b
+    top_b2   pfet_01v8     484  1    10 fold_b vbp vdd
+    top_a2   pfet_01v8     484  1    10 fold_a vbp vdd
     i2p      pfet_01v8     2    0.15 1  ota_p2b p2 vdd
     rno_p    pfet_01v8_lvt 1    0.35 1  vcm ota_p2b fly_n_o
     fno_p    pfet_01v8_lvt 1    0.35 1  outn ota_p1b fly_n_o
@@ -834,7 +834,11 @@ fet_row bank_p vdd "$bank_p\n[join [lreverse [split $right_p \n]] \n]"
 # Cs1, Ci1 and the g bank share one 2.645 um unit. The core is 16 by 16 and
 # point-symmetric about its centre (row r, column c against 15 - r, 15 - c),
 # so each group's centroid is the array's, except bit 0, whose single P and N
-# units sit next to the centre. A ring of dummies surrounds it. Both plates
+# units sit next to the centre. Cs1 and Ci1 take whole rows of their own, so
+# that the output (Ci1's bottom plates) never runs beside Cs1's bottom plates,
+# which sit at vcm in p2: alternating them in a row coupled 95 fF between the
+# two, a load on the output through all of p2, and rows of their own leave
+# 35 fF. A ring of dummies surrounds it. Both plates
 # of a dummy go to vss, because a floating plate leaves the operating point
 # singular and ngspice then starts the transient without the benches' .ic
 # values. Upper case is the P side, lower case the N side.
@@ -847,22 +851,22 @@ array set plates {
 }
 set unit_side 2.645
 set core {
-    SISISISISISISISI
-    sisisisisisisisi
+    SSSSSSSSSSSSSSSS
+    ssssssssssssssss
     AAAAAAAAAAAAAAAA
     aaaaaaaaaaaaaaaa
-    ISISISISISISISIS
-    isisisisisisisis
+    IIIIIIIIIIIIIIII
+    iiiiiiiiiiiiiiii
     BBBBBBBBbbbbbbbb
     CcDdCcEFXeCcDdCc
     cCdDcCeXfEcCdDcC
     bbbbbbbbBBBBBBBB
-    sisisisisisisisi
-    SISISISISISISISI
+    iiiiiiiiiiiiiiii
+    IIIIIIIIIIIIIIII
     aaaaaaaaaaaaaaaa
     AAAAAAAAAAAAAAAA
-    isisisisisisisis
-    ISISISISISISISIS
+    ssssssssssssssss
+    SSSSSSSSSSSSSSSS
 }
 set core [lmap line $core {string trim $line}]
 set ring [string repeat X 18]

@@ -4,7 +4,12 @@
 * edge and leave vcm on the p2e edge. Static switches join the selected units
 * to both. A deselected unit floats on both plates, which keeps it off the
 * second integrator's summing node and off x1.
-* Each unit is 4.85 um square, 50 fF with the kit's 0.15 um edge term.
+* Each unit is 3.385 um square, 25 fF with the kit's 0.15 um edge term. The
+* bank loads x1 through all of the first integrator's p2, so its unit is
+* half the 50 fF first planned: at C2 = 6 that took 150 fF off x1, and the
+* error left at the end of p2 on the extracted first integrator at ss_hot
+* fell from 0.82 to 0.59 %. kT/C noise from the bank rises by the square
+* root of 2 (about 35 uVrms input referred, from 24.6).
 
 * SELECT INVERTERS
 xm_ci3_n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,14 +43,14 @@ cw_busp busp vss 8f
 
 * BIT 3, 8 UNITS, P SIDE
 * term +c2 x1
-xc_3p0 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p1 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p2 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p3 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p4 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p5 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p6 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3p7 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_3p0 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p1 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p2 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p3 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p4 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p5 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p6 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3p7 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_3p b3p vss 24f
 ct_3p t3p vss 10f
@@ -56,10 +61,10 @@ xm_sb3p_p b3p c3b busp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.
 
 * BIT 2, 4 UNITS, P SIDE
 * term +c2 x1
-xc_2p0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2p2 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2p3 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_2p0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2p2 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2p3 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_2p b2p vss 12f
 ct_2p t2p vss 5f
@@ -70,8 +75,8 @@ xm_sb2p_p b2p c2b busp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 
 * BIT 1, 2 UNITS, P SIDE
 * term +c2 x1
-xc_1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_1p b1p vss 6f
 ct_1p t1p vss 2.5f
@@ -82,7 +87,7 @@ xm_sb1p_p b1p c1b busp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 
 * BIT 0, 1 UNIT, P SIDE
 * term +c2 x1
-xc_0p0 t0p b0p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_0p0 t0p b0p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_0p b0p vss 3f
 ct_0p t0p vss 1.5f
@@ -109,14 +114,14 @@ cw_busn busn vss 8f
 
 * BIT 3, 8 UNITS, N SIDE
 * term +c2 x1
-xc_3n0 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n1 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n2 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n3 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n4 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n5 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n6 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_3n7 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_3n0 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n1 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n2 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n3 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n4 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n5 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n6 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_3n7 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_3n b3n vss 24f
 ct_3n t3n vss 10f
@@ -127,10 +132,10 @@ xm_sb3n_p b3n c3b busn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.
 
 * BIT 2, 4 UNITS, N SIDE
 * term +c2 x1
-xc_2n0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2n2 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_2n3 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_2n0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2n2 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_2n3 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_2n b2n vss 12f
 ct_2n t2n vss 5f
@@ -141,8 +146,8 @@ xm_sb2n_p b2n c2b busn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 
 * BIT 1, 2 UNITS, N SIDE
 * term +c2 x1
-xc_1n0 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_1n0 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+xc_1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_1n b1n vss 6f
 ct_1n t1n vss 2.5f
@@ -153,7 +158,7 @@ xm_sb1n_p b1n c1b busn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 
 * BIT 0, 1 UNIT, N SIDE
 * term +c2 x1
-xc_0n0 t0n b0n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_0n0 t0n b0n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
 cb_0n b0n vss 3f
 ct_0n t0n vss 1.5f

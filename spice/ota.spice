@@ -1,39 +1,46 @@
 .subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20
 * Sizes are those of the first integrator (scale = 1). The second integrator
-* takes scale = 0.5, every width and capacitor in proportion, for half the
-* current and gm against its lighter load. hold is the side of each hold
-* capacitor in um.
+* takes scale = 0.45, every width and capacitor in proportion, for less than
+* half the current and gm against its lighter load. hold is the side of each
+* hold capacitor in um. Currents below are at scale = 1 and the typical corner.
 * In p1 the flying CMFB caps and the hold capacitors sit on the outputs, and
 * in p2 the flying caps are recharged.
 
 * INPUT PAIR
-* about 480 uA each, so gm is above the 6 mS that 385 uA gave at a gm/Id near 16
-* L = 0.3 keeps their output conductance off the folding node
-xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
-xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.3 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
-* 960 uA, 77 bias units of 12.5 uA
-xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={616*scale} l=1 ad={178.6*scale} as={178.6*scale} pd={1233*scale} ps={1233*scale}
+* about 530 uA each. 176 um rather than 80 raises gm/Id towards weak
+* inversion: on the extracted first integrator at ss_hot the error left at
+* the end of p2 fell from 0.82 to 0.66 % for 130 fF more gate on a summing
+* node of about 2.1 pF. L = 0.3 keeps their output conductance off the
+* folding node.
+xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
+xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
+* 1060 uA, 85 bias units of 12.5 uA (8 um each)
+xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={680*scale} l=1 ad={197.2*scale} as={197.2*scale} pd={1361*scale} ps={1361*scale}
 
 * PMOS SOURCES AND CASCODES
-* 690 uA each, 55 bias units; L = 1 for output resistance at 0.25 V of drop.
-* Each is two devices, because the kit's models stop at about 1000 um.
-xm_top_a1 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
-xm_top_a2 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
-xm_top_b1 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
-xm_top_b2 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={440*scale} l=1 ad={127.6*scale} as={127.6*scale} pd={880.6*scale} ps={880.6*scale}
-* about 205 uA; the folding node is the non-dominant pole, so no longer than
-* the gain needs
-xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
-xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={90*scale} l=0.5 ad={26.1*scale} as={26.1*scale} pd={180.6*scale} ps={180.6*scale}
+* 756 uA each, 60.5 bias units of 16 um; L = 1 for output resistance at
+* 0.25 V of drop. Each is two devices, because the kit's models stop at
+* about 1000 um.
+xm_top_a1 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
+xm_top_a2 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
+xm_top_b1 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
+xm_top_b2 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
+* 60.5 - 42.5 = 18 units, about 225 uA; the folding node is the
+* non-dominant pole, so no longer than the gain needs
+xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7*scale} as={28.7*scale} pd={198.6*scale} ps={198.6*scale}
+xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7*scale} as={28.7*scale} pd={198.6*scale} ps={198.6*scale}
 
 * NMOS CASCODES AND SINKS
-xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
-xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={56*scale} l=0.35 ad={16.24*scale} as={16.24*scale} pd={112.6*scale} ps={112.6*scale}
-* about 205 uA: 10 bias units fixed on vbn and 4 steered by the CMFB, which
-* keeps the gate load on cmfb small enough for the flying caps to move it
-* quickly
-xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
-xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160.6*scale} ps={160.6*scale}
+xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
+xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
+* 18 units, the cascode current: 14 bias units fixed on vbn and 4 steered by
+* the CMFB, which keeps the gate load on cmfb small enough for the flying
+* caps to move it quickly. The sum must equal the PMOS source less half the
+* tail with cmfb at vbn, because the output common mode settles at vcm plus
+* cmfb - vbn: with 14 units where 16.5 were needed, the extracted first
+* integrator's outputs sat 40 to 60 mV above vcm.
+xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.5*scale} as={32.5*scale} pd={224.6*scale} ps={224.6*scale}
+xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.5*scale} as={32.5*scale} pd={224.6*scale} ps={224.6*scale}
 xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
 xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
 
@@ -45,10 +52,14 @@ xm_i2p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * SWITCHED-CAPACITOR CMFB
 * The output common mode settles where each sense cap holds vcm - vbn.
-xc_sense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
-xc_sense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
-xc_fly_p fly_p_o fly_p_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
-xc_fly_n fly_n_o fly_n_c sky130_fd_pr__cap_mim_m3_1 w={6.92*sqrt(scale)} l={6.92*sqrt(scale)}
+* The sense caps (about 56 fF) load the outputs in p2 as well, so they are
+* half the flying caps (about 110 fF): with both at 100 fF the common-mode
+* loop settled in 4.7 clocks against a limit of 20, and the first
+* integrator's p2 has no time to spare.
+xc_sense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w={5.14*sqrt(scale)} l={5.14*sqrt(scale)}
+xc_sense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w={5.14*sqrt(scale)} l={5.14*sqrt(scale)}
+xc_fly_p fly_p_o fly_p_c sky130_fd_pr__cap_mim_m3_1 w={7.26*sqrt(scale)} l={7.26*sqrt(scale)}
+xc_fly_n fly_n_o fly_n_c sky130_fd_pr__cap_mim_m3_1 w={7.26*sqrt(scale)} l={7.26*sqrt(scale)}
 * Their bottom-plate loads are estimated where the OTA stays a schematic
 * (integrator_be), because the first integrator's OTA is drawn and extracted.
 * flying caps across the outputs and the control line in p1
