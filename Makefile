@@ -6,23 +6,25 @@ CORNER ?= tt
 
 all: loop
 
-# Whole loop at typical, nominal 5 MHz codes
-loop:
+# Whole loop at typical, nominal 5 MHz codes. Every bench simulates the first
+# integrator from its layout, so each target draws it first.
+loop: layout
 	signoff sim signoff/modulator.toml loop --corner $(CORNER)
 
-ring:
+ring: layout
 	signoff sim signoff/modulator.toml ring --corner $(CORNER)
 
-testmode:
+testmode: layout
 	signoff sim signoff/modulator.toml ring_long --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=ota CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
 
-# Block benches at the crossed corners, outside CI; results in build/crossed
+# Block benches at the crossed corners, outside CI; results in build/crossed.
+# The first integrator is simulated from its layout, so it is drawn first.
 .PHONY: crossed
-crossed:
+crossed: layout
 	$(PYTHON) crossed/run.py --jobs 2
 
 test: pytest signoff

@@ -68,14 +68,16 @@ listed in ``signoff/pending`` until it lands.
        the 10 MHz code clamps and the notch is 91 kHz off.
      - blocks notch_error_10mhz
      - Cs1, Ci1, the DAC and the g bank are built from one 15.625 fF unit cell, Ci2 and the c2
-       bank from one 50 fF cell, and the summer from one 12.5 fF cell.
+       bank from one 25 fF cell, and the summer from one 12.5 fF cell.
      - Built in the schematics. The model's notch rows with capacitor ratios measured by
        simulation are not built yet.
    * - R7
      - Settling was sized at beta 0.21, but at G = 63 and C2 = 6 beta is 0.19 and the load
        0.95 pF, so a 4 mS OTA takes 9.7 ns to 0.5 %.
      - blocks settling
-     - First OTA gm of about 5 mS. The bench includes the heaviest codes.
+     - First OTA gm of about 5 mS, raised for the extracted load: a 176 um input pair at about
+       530 uA a side, Cs1 and Ci1 in rows of their own in the drawn array, and a 25 fF c2 unit.
+       The bench includes the heaviest codes.
      - ``settle`` bench at G = 63, C2 = 6 and at the 5 MHz codes, row settling.
    * - R8
      - The CPU budget left out the reruns of planted faults, which add 35 to 40 minutes on 8
@@ -198,7 +200,8 @@ listed in ``signoff/pending`` until it lands.
    * - V10
      - 6 mS in the first OTA and the same cell in the second would pass 5.4 mW.
      - blocks power or settling
-     - The second OTA is the first at half size (scale 0.5).
+     - The second OTA is the first at 0.45 of its size (about 480 uA in its tail), and the first
+       runs 10 % above its earlier current for its extracted load.
      - ``loop`` bench, row power; ``settle`` bench.
 
 Timed runs
@@ -220,9 +223,19 @@ run can vary by about 20 % from one hour to the next.
 - The test-mode ring (``ring``, 141 clocks) took 14.3 minutes at tt and 15.1 at ss_cold.
 - A profile of 40 clocks of the first cut at tt put 77 % of the time in device evaluation, at
   4.1 Newton iterations a point and about 290 accepted and 70 rejected points a clock, most in
-  the nanosecond after each CLK edge. The rebuilt netlist has not been profiled again. Fewer
-  events a clock is the lever left untried.
+  the nanosecond after each CLK edge.
+- A profile (``rusage all``) of the first 20 clocks of the current ``loop`` deck at tt with the
+  first integrator extracted, while ten other runs shared the eight cores, counted 4,841
+  equations, 251 accepted and 40 rejected points a clock and 4.4 Newton iterations a point,
+  with 72 % of the analysis in device load and 14 % in factoring; 198 s for the 20 clocks. The
+  0.13 ns maximum step alone sets 154 of those points a clock, so it is the next lever, to be
+  judged against the tone and coefficient criteria like the solver settings above. Fewer events
+  a clock is still untried.
 - The whole ``.ci/run`` from a clean clone took 89.7 minutes on eight cores, against the
   45-minute target and CI's 120. Its only failing item was a pending row that no longer failed,
   which was then removed. The four whole-loop runs on the extracted first integrator took 50 to
   71 minutes of wall time each there, and they set the total.
+- After the settling fix, ``.ci/run`` from a clean clone took 90.4 minutes on eight cores, while
+  two crossed-corner runs shared the cores. The four whole-loop runs took 46 (ss_hot) to 75
+  (ff_cold) minutes of wall time each. Both targets, 20 minutes a loop run and 45 minutes for
+  CI, are still missed.

@@ -150,8 +150,10 @@ Layout of the first integrator
   0.250 (``mismatch_fe`` at tt, extracted).
 - **g bits on the extracted cell.** Each bit's bottom-plate route couples to the shared top
   node by an amount that does not scale with the bit (13 fF at bit 5, 1.9 fF at bit 0), and the
-  other side's bottom plates couple into each top node, so g0, g1, g2, g3 and g5 miss their
-  ratio rows at nominal (g5 -0.40 LSB against 0.074). Open, in ``signoff/pending``.
+  other side's bottom plates couple into each top node, so g0, g1, g2, g3 and g5 missed their
+  ratio rows at nominal (g5 -0.40 LSB against 0.074). With Cs1 and Ci1 in rows of their own
+  the couplings moved: g2 now meets its row, g4 misses it (+0.085 LSB against 0.052) and g5
+  reads -0.24 LSB. Open, in ``signoff/pending``.
 - **Settling on the extracted cell.** The output carried about 95 fF of coupling to Cs1's bottom
   plates and the p2 summing node 170 fF to ground, against about 45 and 71 fF estimated, and the
   first OTA's crossover fell from 180 to 136 MHz at tt. The settling row, met on the schematic
@@ -179,6 +181,11 @@ Layout of the first integrator
 Benches and measurements
 ------------------------
 
+- **Make targets without the layout.** ``make loop``, ``ring``, ``testmode``, ``bench`` and
+  ``crossed`` ran ``signoff sim`` on a configuration whose first integrator is its layout, but
+  only ``make test`` drew it, so on a clean clone they stopped with no GDS file, and the first
+  crossed run lost its ``dac`` and ``mismatch_fe`` decks that way. Each target now draws the
+  layout first.
 - **KICK on the clock edge.** In the first ``dac`` bench KICK changed on a CLK edge and raced
   the phase lines. KICK now changes 2 ns into p1, as the calibrator drives it.
 - **a1 read 8 % high.** The loop fit read y when the comparator clock rose, after the summer's

@@ -52,8 +52,8 @@ xc_3p5 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_3p6 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_3p7 t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_3p b3p vss 24f
-ct_3p t3p vss 10f
+cb_3p b3p vss 12f
+ct_3p t3p vss 5f
 xm_st3p_n t3p c3 topp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_st3p_p t3p c3b topp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_sb3p_n b3p c3 busp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -66,8 +66,8 @@ xc_2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_2p2 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_2p3 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_2p b2p vss 12f
-ct_2p t2p vss 5f
+cb_2p b2p vss 6f
+ct_2p t2p vss 2.5f
 xm_st2p_n t2p c2 topp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_st2p_p t2p c2b topp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sb2p_n b2p c2 busp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -78,8 +78,8 @@ xm_sb2p_p b2p c2b busp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 xc_1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_1p b1p vss 6f
-ct_1p t1p vss 2.5f
+cb_1p b1p vss 3f
+ct_1p t1p vss 1.25f
 xm_st1p_n t1p c1 topp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_st1p_p t1p c1b topp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_sb1p_n b1p c1 busp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,8 +89,8 @@ xm_sb1p_p b1p c1b busp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 * term +c2 x1
 xc_0p0 t0p b0p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_0p b0p vss 3f
-ct_0p t0p vss 1.5f
+cb_0p b0p vss 1.5f
+ct_0p t0p vss 0.75f
 xm_st0p_n t0p c0 topp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_st0p_p t0p c0b topp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sb0p_n b0p c0 busp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -123,8 +123,8 @@ xc_3n5 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_3n6 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_3n7 t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_3n b3n vss 24f
-ct_3n t3n vss 10f
+cb_3n b3n vss 12f
+ct_3n t3n vss 5f
 xm_st3n_n t3n c3 topn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_st3n_p t3n c3b topn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_sb3n_n b3n c3 busn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -137,8 +137,8 @@ xc_2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_2n2 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_2n3 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_2n b2n vss 12f
-ct_2n t2n vss 5f
+cb_2n b2n vss 6f
+ct_2n t2n vss 2.5f
 xm_st2n_n t2n c2 topn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_st2n_p t2n c2b topn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sb2n_n b2n c2 busn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -149,8 +149,8 @@ xm_sb2n_p b2n c2b busn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 xc_1n0 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 xc_1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_1n b1n vss 6f
-ct_1n t1n vss 2.5f
+cb_1n b1n vss 3f
+ct_1n t1n vss 1.25f
 xm_st1n_n t1n c1 topn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_st1n_p t1n c1b topn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_sb1n_n b1n c1 busn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -160,8 +160,8 @@ xm_sb1n_p b1n c1b busn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 * term +c2 x1
 xc_0n0 t0n b0n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 * bottom plates about 6 %, top plates and local route about 2.5 % of the bit
-cb_0n b0n vss 3f
-ct_0n t0n vss 1.5f
+cb_0n b0n vss 1.5f
+ct_0n t0n vss 0.75f
 xm_st0n_n t0n c0 topn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_st0n_p t0n c0b topn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sb0n_n b0n c0 busn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

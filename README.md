@@ -45,27 +45,27 @@ with the first integrator's layout key taken out. Rows that are not met, or whos
 
 | row | limit | result | corners |
 |---|---|---|---|
-| loop_typical and loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.16 dB tt, 0.15 ss_hot, 0.25 ss_cold, 0.18 ff_cold (met) | all four |
-| power, whole loop | at most 5.4 mW | 5.06 mW (met) | tt |
+| loop_typical and loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.11 dB tt, 0.14 ss_hot, 0.13 ss_cold, 0.12 ff_cold (met) | all four |
+| power, whole loop | at most 5.4 mW | 5.32 mW (met) | tt |
 | loop_comparator_activity: comparators stuck over 256 clocks | none | none; all five levels used (met) | all four |
-| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.75 (ss_cold) to 4.94 MHz (tt) (met) | all four |
-| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | **3.0 % tt, 5.0 % ss_hot, 12.4 % ss_cold, 3.2 % ff_cold (not met)**; 1.8 % at tt on the schematic | all four |
-| loop_thresholds: worst fitted threshold | within 10 % | 2.9 % tt to 9.4 % ff_cold (met) | all four |
-| dead_time_short and dead_time_long: p2d falling to p1e rising | 0.3 to 0.6 ns | 0.32 ns at ff_cold to 0.56 ns at ss_hot (met) | all four |
-| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 66.5 dB at ss_hot (met) | all four |
-| ota_phase_margin, integrating phase | at least 55 deg | 72.8 deg at ff_cold (met) | all four |
-| ota_hold_phase_margin, holding phase | at least 55 deg | 63.6 deg at ff_cold (met) | all four |
-| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | **9.12 ns at ss_hot, 9.18 ns at ss_cold (not met)**; 8.95 ns at both on the schematic | ss_hot, ss_cold |
-| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.63 to 0.90 % (not met)**; 0.22 % at tt on the schematic | all four |
-| cm_settling: 100 mV common-mode step | at most 20 clocks | 4.7 clocks (met) | all four |
-| cm_startup: after a 1 us supply ramp | at most 2000 ns | **no figure: x1's common mode settles 40 to 60 mV above VCM (not met)** | all four |
-| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 0.93 ss_hot; **2.6 tt, 2.0 ff_cold, 0.0016 ss_cold (not met)** | all four |
+| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.69 (ss_cold) to 4.97 MHz (ss_hot) (met) | all four |
+| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | **3.2 % tt, 2.3 % ss_hot, 13.6 % ss_cold (g 1.323 against 1.531), 2.6 % ff_cold (not met)** | all four |
+| loop_thresholds: worst fitted threshold | within 10 % | 4.4 % ss_hot to 8.8 % ff_cold (met) | all four |
+| dead_time_short and dead_time_long: p2d falling to p1e rising | 0.3 to 0.6 ns | 0.33 ns at ff_cold to 0.56 ns at ss_hot (met) | all four |
+| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | all four |
+| ota_phase_margin, integrating phase | at least 55 deg | 72.5 deg at ff_cold (met) | all four |
+| ota_hold_phase_margin, holding phase | at least 55 deg | 60.9 deg at ss_cold (met) | all four |
+| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.77 ns at ss_hot, 8.89 ns at ss_cold (met) | ss_hot, ss_cold |
+| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.36 % ss_cold to 0.45 % tt (not met)** | all four |
+| cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 8.7 clocks (met) | all four |
+| cm_startup: after a 1 us supply ramp | at most 2000 ns | 160 ns at ss_cold; **no figure at tt, ss_hot and ff_cold, where x1 settles at 902 to 914 mV and x2 at 876 to 891 mV (not met)** | all four |
+| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.38 tt, 0.54 ss_hot, 0.63 ff_cold; **0.0005 ss_cold (not met)** | all four |
 | testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | tt |
 | quantizer_thresholds, all four comparators evaluating | within 10 % | 2.0 % ss_cold to 9.0 % ff_cold (met) | all four |
 | comparator_offset, 30 fixed-seed samples | at most 5 mV sigma | 2.80 mV (met) | tt |
-| ota1_offset, ota2_offset, 8 samples | at most 5 mV sigma | 1.95 and 2.15 mV (met) | tt |
-| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met | tt |
-| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g4 met; **g0, g1, g2, g3, g5 not met** (g5 -0.41 LSB) | tt |
+| ota1_offset, ota2_offset, 8 samples | at most 5 mV sigma | 0.90 and 1.50 mV (met) | tt |
+| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | tt |
+| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | tt |
 | notch_error at 2, 5 and 10 MHz, sndr_5mhz, model_agreement, loop_calibrated, calibrator and flow rows | | not built (model, calibrator) | |
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
@@ -77,7 +77,7 @@ Two commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the whole modulator on transistors at the typical corner for 300 clocks with a -6 dBFS tone at 5.078125 MHz and prints the tone error, the power and the fitted loop coefficients (35 to 50 minutes on one thread) |
+| `make loop` | runs the whole modulator on transistors at the typical corner for 300 clocks with a -6 dBFS tone at 5.078125 MHz and prints the tone error, the power and the fitted loop coefficients (46 to 75 minutes of wall time a corner in CI with the first integrator extracted, while other runs shared the cores) |
 | `make test` | runs the measurement tests (pytest) and then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner, and `make testmode` counts

@@ -47,10 +47,10 @@ G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
 
 The table of results is kept once, in the README, with the corners and the run that made each
 figure. In short, in `make test` with the first integrator extracted, the whole loop passes a
--6 dBFS tone at 5.078125 MHz within 0.25 dB at every corner, uses all five levels and draws
-5.06 mW at tt. The OTA rows hold at every corner. The first integrator's settling misses by
-0.12 to 0.18 ns at the slow corners, and the test-mode ring is not yet held within 0.3 to 1.5
-times its start over 1028 clocks.
+-6 dBFS tone at 5.078125 MHz within 0.15 dB at every corner, uses all five levels and draws
+5.32 mW at tt. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step
+to 0.5 % in 8.77 ns at ss_hot and 8.89 ns at ss_cold. The fitted loop coefficients miss 2 % at
+every corner (13.6 % at ss_cold, where g reads low), and the test-mode ring decays at ss_cold.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
@@ -60,8 +60,9 @@ was drawn by `python3 -m measure.plots loop.txt doc/loop_spectrum_tt.png` from t
 waveform table. The resolution is 195 kHz a bin, so it shows the shaped noise around the notch
 only coarsely.
 
-The block power figures of the first cut (1.89 mW an OTA) no longer hold: both OTAs now run
-25 % above the bias unit, and the second OTA is the first at half size.
+The block power figures of the first cut (1.89 mW an OTA) no longer hold: the first OTA draws
+about 1.5 mA from the supply at tt (sources of 756 uA a side) and the second is the same cell at
+0.45 of its size.
 
 ## Test mode
 
@@ -70,18 +71,21 @@ fs/2pi acos((2 - c2 g)/2) and D[2] changes sign twice a period. The count over 1
 2 f0 1024/fs, 205 at the 5 MHz codes. Every top plate switches in test mode as in use, so the
 first integrator's feedback factor, and with it its settling error, is the same in both modes.
 
-On the schematic at tt (`signoff sim signoff/modulator.toml ring --corner tt`) the ring at
-G = 49 and C2 = 2 gives 25 sign changes of D[2] over 128 clocks against 25.6 expected, and the
-frequency fitted to x1 over 64 clocks is 5.010 MHz against 5.006 MHz from the codes. Its pole
-radius is 1.0012, so the ring grows. The 1024-clock count (`make testmode`) takes over two hours
+With the first integrator extracted (`ring` bench in `make test`), the ring at G = 49 and
+C2 = 2 gives 25 sign changes of D[2] over 128 clocks at tt against 25.6 expected, and the
+frequency fitted to x1 over 64 clocks is 4.997 MHz at tt, 4.899 at ss_hot, 4.808 at ss_cold and
+5.000 at ff_cold against 5.006 MHz from the codes. Its pole radius is 1.0003 at tt (1.38 times
+the start after 1028 clocks), 0.9994 at ss_hot, 0.9996 at ff_cold and 0.9925 at ss_cold. The 1024-clock count (`make testmode`) takes over two hours
 on one thread and has not been run to the end.
 
 ## Known limitations
 
-- The first integrator settles to 0.5 % in 9.13 to 9.18 ns at the slow corners on the extracted
-  cell, against 9 ns, and leaves 0.7 to 0.9 % of a 0.5 V step at the end of p2.
+- The first integrator leaves 0.36 to 0.45 % of a 0.5 V step at the end of p2 on the extracted
+  cell, against the 0.15 % that the ring needs, and at the crossed corners with fast or skewed
+  transistors it takes 9.25 to 9.48 ns to settle to 0.5 %.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
-- The test-mode ring grows 0.12 % a clock at tt and decays 0.4 % a clock at ss_cold.
-- The output common modes settle 16 to 28 mV above VCM at the slow corners.
-- A 300-clock whole-loop run takes 30 to 33 minutes on one thread, against 20.
+- The test-mode ring grows 0.03 % a clock at tt and decays 0.75 % a clock at ss_cold, where g
+  reads 13.6 % low in the whole-loop fit.
+- The output common modes settle up to 14 mV above VCM on x1 and 24 mV below on x2.
+- A 300-clock whole-loop run takes 30 to 33 minutes on one thread on the schematic, against 20.
