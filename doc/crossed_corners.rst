@@ -9,12 +9,16 @@ each block's shortest bench once at ten such crossings, outside CI, with ``make 
 
 The tables below come from this revision: the first integrator simulated from its extracted
 layout (capacitance only) and every other cell as a schematic with estimated wire loads, as in
-``make test``. They were made by ``make crossed`` runs of single benches (``python3
-crossed/run.py --bench BENCH``, which calls ``signoff sim crossed/crossed.toml BENCH --corner
-... --samples 0``), two at a time beside other work. Some runs had not finished when this was
-written; the tables say so where a figure is missing, and ``signoff/pending`` lists them. The
-first cut's tables are replaced; what failed there (the common-mode window, the a2 weight at the
-cold crossings, the bench's supply ramp) was mended in the rebuilt benches and cells.
+``make test``. They were made by ``crossed/run.py``, which ``make crossed`` calls, one group
+of benches at a time (``python3 crossed/run.py --bench BENCH ...``, which calls ``signoff sim
+crossed/crossed.toml BENCH ... --corner ... --samples 0``), two runs at a time beside other work. cmfb was not run at the four skewed
+crossings (sf and fs), which go beyond slow and cold, fast and hot at the low supply, and
+passives against transistors, to keep the cores for CI; the table says so, and
+``signoff/pending`` lists it. The runs were made on the revision just before the c2 bank's
+estimated plate loads were halved with its unit (9 fF less on x1 and about 4 fF less on the
+second summing node at C2 = 6). The first cut's tables are replaced; what failed there (the
+common-mode window, the a2 weight at the cold crossings, the bench's supply ramp) was mended in
+the rebuilt benches and cells.
 
 Corners
 -------
@@ -143,8 +147,8 @@ misses at the locked corners as well (``signoff/pending``).
      - 69.5
      - 83.5
      - 65.2
-     - not finished
-     - not finished
+     - 8.74
+     - 140
      - 8.55
      - **0.35**
      - **10.00**
@@ -153,8 +157,8 @@ misses at the locked corners as well (``signoff/pending``).
      - 68.0
      - 82.8
      - 71.0
-     - not finished
-     - not finished
+     - 8.74
+     - **no figure** (x1 at 919 mV)
      - 8.50
      - **0.44**
      - 9.00
@@ -163,8 +167,8 @@ misses at the locked corners as well (``signoff/pending``).
      - 71.2
      - 75.8
      - 62.9
-     - not finished
-     - not finished
+     - 5.74
+     - **no figure** (x2 at 875 mV)
      - **9.48**
      - **0.35**
      - 3.34
@@ -173,8 +177,8 @@ misses at the locked corners as well (``signoff/pending``).
      - 70.1
      - 79.4
      - 66.4
-     - not finished
-     - not finished
+     - 8.74
+     - **no figure** (x2 at 875 mV)
      - **9.41**
      - **0.50**
      - 3.34
@@ -222,8 +226,10 @@ misses at the locked corners as well (``signoff/pending``).
 
 The ratio decks ran without mismatch, and their figures are set against the bounds of the rows
 that hold them at tt with samples. The g bits miss their rows at tt as well, for the drawn
-bank's wiring (``signoff/pending``). ``dac`` had not run at these crossings on this revision
-when this was written.
+bank's wiring (``signoff/pending``); every other ratio lies within its bounds but the static
+thresholds at the low-capacitor crossings. The DAC units read 0.2513 to 0.2523 of Cs1 at every
+crossing, where the first cut read 0.2563 at ss_rclow_cold, and the ``dac`` bench finds every
+crossing within 2.3 % of its nominal step and 0.8 fC of charge at code zero.
 
 .. list-table:: Block figures and ratio decks without mismatch
    :header-rows: 1
@@ -232,7 +238,8 @@ when this was written.
      - comparator resolve (ns, plan at most 0.5)
      - worst c2 bit (% off, bound 2 %)
      - Cs1/Ci1 (0.98 to 1.02)
-     - worst g bit error (LSB)
+     - worst g bit error (LSB, g5 bound 0.074)
+     - DAC units/Cs1 (0.245 to 0.255)
      - a1 (0.98 to 1.02)
      - worst a2 bit (% off, bound 2 %)
      - outer threshold (FS, 0.7125 to 0.7875)
@@ -241,7 +248,8 @@ when this was written.
      - 0.296
      - 0.20
      - 0.9931
-     - -0.29 (g5)
+     - **-0.29** (g5)
+     - 0.2522 to 0.2523
      - 1.0003
      - 0.19
      - **0.809**
@@ -250,7 +258,8 @@ when this was written.
      - 0.303
      - 0.08
      - 0.9957
-     - -0.19 (g5)
+     - **-0.19** (g5)
+     - 0.2513 to 0.2514
      - 1.0000
      - 0.22
      - 0.721
@@ -258,8 +267,9 @@ when this was written.
    * - ss_rclow_cold
      - 0.426
      - 0.15
-     - not finished
-     - not finished
+     - 0.9937
+     - **-0.28** (g5)
+     - 0.2522 to 0.2523
      - 1.0000
      - 0.19
      - **0.806**
@@ -267,8 +277,9 @@ when this was written.
    * - ss_rclow_hot
      - 0.386
      - 0.20
-     - not finished
-     - not finished
+     - 0.9932
+     - **-0.29** (g5)
+     - 0.2521 to 0.2523
      - 1.0004
      - 0.17
      - **0.806**
@@ -276,8 +287,9 @@ when this was written.
    * - ff_rchigh_cold
      - 0.219
      - 0.09
-     - not finished
-     - not finished
+     - 0.9956
+     - **-0.19** (g5)
+     - 0.2514
      - 1.0000
      - 0.25
      - 0.725
@@ -285,8 +297,9 @@ when this was written.
    * - ff_rchigh_hot
      - 0.233
      - 0.11
-     - not finished
-     - not finished
+     - 0.9955
+     - **-0.20** (g5)
+     - 0.2514
      - 1.0010
      - 0.29
      - 0.724
@@ -294,8 +307,9 @@ when this was written.
    * - sf_cold
      - 0.366
      - 0.12
-     - not finished
-     - not finished
+     - 0.9947
+     - **-0.23** (g5)
+     - 0.2517 to 0.2518
      - 1.0000
      - 0.22
      - 0.764
@@ -303,8 +317,9 @@ when this was written.
    * - sf_hot
      - 0.336
      - 0.17
-     - not finished
-     - not finished
+     - 0.9943
+     - **-0.24** (g5)
+     - 0.2517 to 0.2518
      - 1.0006
      - 0.21
      - 0.762
@@ -312,8 +327,9 @@ when this was written.
    * - fs_cold
      - 0.347
      - 0.13
-     - not finished
-     - not finished
+     - 0.9946
+     - **-0.23** (g5)
+     - 0.2517 to 0.2518
      - 1.0000
      - 0.23
      - 0.759
@@ -321,12 +337,61 @@ when this was written.
    * - fs_hot
      - 0.332
      - 0.17
-     - not finished
-     - not finished
+     - 0.9942
+     - **-0.25** (g5)
+     - 0.2517 to 0.2518
      - 1.0007
      - 0.24
      - 0.758
      - 0.253
+
+.. list-table:: DAC bench (no row at these corners)
+   :header-rows: 1
+
+   * - corner
+     - step per unit (mV, nominal 250)
+     - charge at code zero (fC)
+     - kick step (mV, nominal -500)
+   * - ff_hot_lowv
+     - 247.3
+     - 0.0
+     - -496
+   * - ss_cold_highv
+     - 247.4
+     - 0.0
+     - -496
+   * - ss_rclow_cold
+     - 247.2
+     - 0.8
+     - -496
+   * - ss_rclow_hot
+     - 245.9
+     - 0.0
+     - -493
+   * - ff_rchigh_cold
+     - 246.2
+     - 0.0
+     - -494
+   * - ff_rchigh_hot
+     - 244.9
+     - 0.0
+     - -491
+   * - sf_cold
+     - 247.2
+     - 0.0
+     - -496
+   * - sf_hot
+     - 245.5
+     - 0.0
+     - -493
+   * - fs_cold
+     - 245.5
+     - 0.1
+     - -493
+   * - fs_hot
+     - 244.4
+     - 0.0
+     - -493
 
 Failures
 --------
@@ -340,8 +405,10 @@ Failures
   time constant near 2.7 ns. g-bank bus and select switches four times as wide changed the
   error at tt by 0.01 %. Listed in
   ``signoff/pending`` (crossed_settling) with settle_p2_error.
-- **cm_startup at ff_hot_lowv.** x2's common mode settles at 871 mV, 29 mV under VCM, so no
-  start-up figure is printed. At the locked corners x2 sits 9 to 24 mV under VCM and x1 2 to
+- **cm_startup at ff_hot_lowv, ss_rclow_hot, ff_rchigh_cold and ff_rchigh_hot.** x2's common
+  mode settles at 871 mV at ff_hot_lowv and 875 mV at both ff_rchigh crossings, and x1's at
+  919 mV at ss_rclow_hot, so no start-up figure is printed there. The common-mode step settles
+  in 5.7 to 8.7 clocks at every crossing where cmfb ran. At the locked corners x2 sits 9 to 24 mV under VCM and x1 2 to
   14 mV over it, after the OTA's fixed sinks were brought to the current its PMOS sources leave.
 - **quantizer_thresholds at ss_rclow_cold.** 10.003 % against 10, with the u ramp stepped by
   0.01 FS; 8.7 to 9.0 % at ff_hot_lowv and ss_rclow_hot. The thresholds move with the

@@ -237,5 +237,6 @@ run can vary by about 20 % from one hour to the next.
   71 minutes of wall time each there, and they set the total.
 - After the settling fix, ``.ci/run`` from a clean clone took 90.4 minutes on eight cores, while
   two crossed-corner runs shared the cores. The four whole-loop runs took 46 (ss_hot) to 75
-  (ff_cold) minutes of wall time each. Both targets, 20 minutes a loop run and 45 minutes for
-  CI, are still missed.
+  (ff_cold) minutes of wall time each. The next ``.ci/run``, with one or two crossed-corner runs
+  beside it, took 80.5 minutes (``make test`` 4796 s). Both targets, 20 minutes a loop run and
+  45 minutes for CI, are still missed.

@@ -169,8 +169,9 @@ Layout of the first integrator
   takes four of them together: Cs1 and Ci1 in rows of their own in the array (coupling 35 fF),
   the c2 bank's unit halved to 25 fF (it loads x1 through all of p2), the input pair 2.2 times
   as wide, and 10 % more current in the first OTA only, with the sense caps at about half the
-  flying caps. Settling is now 8.77 ns at ss_hot and 8.89 ns at ss_cold on the extracted cell
-  (``signoff sim signoff/modulator.toml settle --corner ss_hot``, and ``ss_cold``).
+  flying caps. Settling was then 8.77 ns at ss_hot and 8.89 ns at ss_cold on the extracted cell
+  (``signoff sim signoff/modulator.toml settle --corner ss_hot``, and ``ss_cold``), and 8.74 and
+  8.89 ns in ``make test`` once the c2 bank's plate-load estimates were halved with its unit.
 - **Output common mode above vcm.** The OTA's sinks held 14 bias units where the PMOS sources
   less half the tail needed 16.5, so the CMFB gate sat above vbn and the outputs 40 to 60 mV
   above vcm on the extracted cell (16 to 28 mV on the schematic), and cm_startup printed no

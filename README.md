@@ -48,18 +48,18 @@ with the first integrator's layout key taken out. Rows that are not met, or whos
 | loop_typical and loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.11 dB tt, 0.14 ss_hot, 0.13 ss_cold, 0.12 ff_cold (met) | all four |
 | power, whole loop | at most 5.4 mW | 5.32 mW (met) | tt |
 | loop_comparator_activity: comparators stuck over 256 clocks | none | none; all five levels used (met) | all four |
-| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.69 (ss_cold) to 4.97 MHz (ss_hot) (met) | all four |
-| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | **3.2 % tt, 2.3 % ss_hot, 13.6 % ss_cold (g 1.323 against 1.531), 2.6 % ff_cold (not met)** | all four |
-| loop_thresholds: worst fitted threshold | within 10 % | 4.4 % ss_hot to 8.8 % ff_cold (met) | all four |
+| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.68 (ss_cold) to 4.98 MHz (tt) (met) | all four |
+| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | **2.3 % tt, 2.3 % ss_hot, 13.7 % ss_cold (g 1.322 against 1.531), 2.6 % ff_cold (not met)** | all four |
+| loop_thresholds: worst fitted threshold | within 10 % | 4.5 % ss_hot to 9.1 % ff_cold (met) | all four |
 | dead_time_short and dead_time_long: p2d falling to p1e rising | 0.3 to 0.6 ns | 0.33 ns at ff_cold to 0.56 ns at ss_hot (met) | all four |
 | ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | all four |
 | ota_phase_margin, integrating phase | at least 55 deg | 72.5 deg at ff_cold (met) | all four |
 | ota_hold_phase_margin, holding phase | at least 55 deg | 60.9 deg at ss_cold (met) | all four |
-| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.77 ns at ss_hot, 8.89 ns at ss_cold (met) | ss_hot, ss_cold |
-| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.36 % ss_cold to 0.45 % tt (not met)** | all four |
+| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.74 ns at ss_hot, 8.89 ns at ss_cold (met) | ss_hot, ss_cold |
+| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.35 % ss_cold to 0.43 % ss_hot and tt (not met)** | all four |
 | cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 8.7 clocks (met) | all four |
 | cm_startup: after a 1 us supply ramp | at most 2000 ns | 160 ns at ss_cold; **no figure at tt, ss_hot and ff_cold, where x1 settles at 902 to 914 mV and x2 at 876 to 891 mV (not met)** | all four |
-| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.38 tt, 0.54 ss_hot, 0.63 ff_cold; **0.0005 ss_cold (not met)** | all four |
+| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.36 tt, 0.54 ss_hot, 0.62 ff_cold; **0.0004 ss_cold (not met)** | all four |
 | testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | tt |
 | quantizer_thresholds, all four comparators evaluating | within 10 % | 2.0 % ss_cold to 9.0 % ff_cold (met) | all four |
 | comparator_offset, 30 fixed-seed samples | at most 5 mV sigma | 2.80 mV (met) | tt |

@@ -49,8 +49,8 @@ The table of results is kept once, in the README, with the corners and the run t
 figure. In short, in `make test` with the first integrator extracted, the whole loop passes a
 -6 dBFS tone at 5.078125 MHz within 0.15 dB at every corner, uses all five levels and draws
 5.32 mW at tt. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step
-to 0.5 % in 8.77 ns at ss_hot and 8.89 ns at ss_cold. The fitted loop coefficients miss 2 % at
-every corner (13.6 % at ss_cold, where g reads low), and the test-mode ring decays at ss_cold.
+to 0.5 % in 8.74 ns at ss_hot and 8.89 ns at ss_cold. The fitted loop coefficients miss 2 % at
+every corner (13.7 % at ss_cold, where g reads low), and the test-mode ring decays at ss_cold.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
@@ -73,19 +73,20 @@ first integrator's feedback factor, and with it its settling error, is the same 
 
 With the first integrator extracted (`ring` bench in `make test`), the ring at G = 49 and
 C2 = 2 gives 25 sign changes of D[2] over 128 clocks at tt against 25.6 expected, and the
-frequency fitted to x1 over 64 clocks is 4.997 MHz at tt, 4.899 at ss_hot, 4.808 at ss_cold and
-5.000 at ff_cold against 5.006 MHz from the codes. Its pole radius is 1.0003 at tt (1.38 times
-the start after 1028 clocks), 0.9994 at ss_hot, 0.9996 at ff_cold and 0.9925 at ss_cold. The 1024-clock count (`make testmode`) takes over two hours
+frequency fitted to x1 over 64 clocks is 4.998 MHz at tt, 4.900 at ss_hot, 4.808 at ss_cold
+and 5.000 at ff_cold against 5.006 MHz from the codes. Its pole radius is 1.0003 at tt (1.36
+times the start after 1028 clocks), 0.9994 at ss_hot, 0.9995 at ff_cold and 0.9925 at
+ss_cold. The 1024-clock count (`make testmode`) takes over two hours
 on one thread and has not been run to the end.
 
 ## Known limitations
 
-- The first integrator leaves 0.36 to 0.45 % of a 0.5 V step at the end of p2 on the extracted
+- The first integrator leaves 0.35 to 0.43 % of a 0.5 V step at the end of p2 on the extracted
   cell, against the 0.15 % that the ring needs, and at the crossed corners with fast or skewed
   transistors it takes 9.25 to 9.48 ns to settle to 0.5 %.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
 - The test-mode ring grows 0.03 % a clock at tt and decays 0.75 % a clock at ss_cold, where g
-  reads 13.6 % low in the whole-loop fit.
+  reads 13.7 % low in the whole-loop fit.
 - The output common modes settle up to 14 mV above VCM on x1 and 24 mV below on x2.
 - A 300-clock whole-loop run takes 30 to 33 minutes on one thread on the schematic, against 20.
