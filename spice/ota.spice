@@ -7,11 +7,12 @@
 * in p2 the flying caps are recharged.
 
 * INPUT PAIR
-* about 530 uA each. 176 um rather than 80 raises gm/Id towards weak
-* inversion: on the extracted first integrator at ss_hot the error left at
-* the end of p2 fell from 0.82 to 0.66 % for 130 fF more gate on a summing
-* node of about 2.1 pF. L = 0.3 keeps their output conductance off the
-* folding node.
+* about 530 uA each. A wider pair raises gm/Id towards weak inversion: on
+* the extracted first integrator at ss_hot, 160 um in place of 80 took the
+* error left at the end of p2 from 0.82 to 0.66 % for about 130 fF more gate
+* on a summing node of about 2.1 pF, and 176 um keeps that width per uA at
+* this cell's 10 % higher current. L = 0.3 keeps their output conductance off
+* the folding node.
 xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
 xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
 * 1060 uA, 85 bias units of 12.5 uA (8 um each)
