@@ -9,7 +9,8 @@
 * half the 50 fF first planned: at C2 = 6 that took 150 fF off x1, and the
 * error left at the end of p2 on the extracted first integrator at ss_hot
 * fell from 0.82 to 0.59 %. kT/C noise from the bank rises by the square
-* root of 2 (about 35 uVrms input referred, from 24.6).
+* root of 2: the plan's 24.6 uVrms input referred becomes about 35 by that
+* scaling, which no noise run has checked yet.
 
 * SELECT INVERTERS
 xm_ci3_n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
