@@ -6,8 +6,10 @@ plan against the requirements, and a third time on the first transistor cut. Eac
 fault that was shown with a worked case. The first ten (P0, R1 to R10) come from the first
 review and the Python runs made while the plan was written. S1 to S4 come from the second
 reading, which simulated nothing. V1 to V10 come from the review of the first cut, its netlists,
-benches and whole-loop waveforms. Every fix is in the design, and none eases a limit of the
-specification. Where a row's figure still misses, it is listed in ``signoff/pending``.
+benches and whole-loop waveforms. V11 to V14 come from the review of the revision that closed
+the corners and drew the first integrator, and W1 to W5 from a reading of the revised plan
+against the requirements and the measured facts. Every fix is in the design unless its row
+says it waits, and none eases a limit of the specification. Where a row's figure still misses, it is listed in ``signoff/pending``.
 
 A row whose test or run belongs to a part that is not built yet names that part. The part is
 listed in ``signoff/pending`` until it lands.
@@ -26,14 +28,15 @@ listed in ``signoff/pending`` until it lands.
        SQNR at 5 MHz and -6 dBFS is 60 dB, under the 62 dB limit.
      - blocks sndr_5mhz
      - Signed 5-bit a2 bank in the summer, set from G and C2, so the NTF is FIR and the STF is 1.
-     - ``loop`` bench with A2 = +20 (loop_typical). The model's sndr_5mhz row is not built yet.
+     - ``loop`` bench at the model's calibrated A2 (loop_typical, loop_calibrated); ``model``
+       bench, row sndr_5mhz at every corner and 6 samples.
    * - R1
      - A cross-coupled g bank with the reset-and-drive sequence gives real resonator poles (1.84
        and 0.54 at the 5 MHz codes), no ringing, a count of 0 and a search that ends at G = 63.
      - blocks every row
      - Every branch is wired like Cs1 and its phase sequence sets the sign. Each cell states the
        sign of its term beside the branch.
-     - ``ring`` bench (test-mode ring counted over 128 clocks), row testmode_ring at tt, and the
+     - ``testmode`` bench (test-mode ring counted over 128 clocks), row testmode_ring at tt, and the
        ``loop`` bench, row loop_typical.
    * - R2
      - In its holding phase the first OTA sees beta of about 0.81 and a light load, which gives
@@ -47,7 +50,8 @@ listed in ``signoff/pending`` until it lands.
        SNR is 75.6 dB, not 78 dB.
      - costs margin
      - Budget corrected. The model injects noise at x1 and x2 separately.
-     - Model bench with its .noise estimate. Not built yet.
+     - ``model`` bench, which injects noise at x1 and x2 separately. The noise is still a hand
+       kT/C estimate, not a .noise run (listed as noise_estimate).
    * - R4
      - Taking Cs1 and the DAC off the summing node in test mode changes beta, so settling error
        becomes a gain error on g in use only and moves the 10 MHz notch by 29 kHz.
@@ -55,14 +59,17 @@ listed in ``signoff/pending`` until it lands.
      - In test mode every top plate keeps switching, and only the bottom plates of the input and
        DAC branches are held at VCM.
      - Built in ``integrator_fe`` and ``dac``. The model's notch rows, which take the settling
-       error from both modes, are not built yet.
+       error from both modes, are the ``model`` bench's rows notch_error_2mhz, notch_error_5mhz
+       and notch_error_10mhz; the ``loop`` bench holds the normal-mode notch at the calibrated
+       code (loop_notch).
    * - R5
      - The kick fixes the ring phase, so an ideal count lies 0.1 below to 0.9 above
        2 f0 1024/fs, and at 10 MHz two codes can tie with the notch 75.7 kHz off.
      - blocks notch_error_10mhz
      - The target count is the model's ideal test-mode count with the calibrator's own kick,
        wait and window.
-     - Calibrator bench and model notch rows. Not built yet.
+     - ``calibrator`` bench, whose readings are checked to the exact count against the ideal
+       ring, and the ``model`` bench's notch rows; targets from ``model/targets.py``.
    * - R6
      - The MIM edge term makes a small g unit against a large Ci1 read 5.6 % low at ff_cold, so
        the 10 MHz code clamps and the notch is 91 kHz off.
@@ -70,7 +77,7 @@ listed in ``signoff/pending`` until it lands.
      - Cs1, Ci1, the DAC and the g bank are built from one 15.625 fF unit cell, Ci2 and the c2
        bank from one 25 fF cell, and the summer from one 12.5 fF cell.
      - Built in the schematics. The model's notch rows with capacitor ratios measured by
-       simulation are not built yet.
+       simulation are the ``model`` bench's notch rows at ff_cold and the slow corners.
    * - R7
      - Settling was sized at beta 0.21, but at G = 63 and C2 = 6 beta is 0.19 and the load
        0.95 pF, so a 4 mS OTA takes 9.7 ns to 0.5 %.
@@ -92,13 +99,14 @@ listed in ``signoff/pending`` until it lands.
      - blocks power-up calibration
      - Wait 128 clocks after START; a window with no sign change in its last 32 clocks is
        repeated once, then ERROR.
-     - Calibrator bench with a dead-ring case. Not built yet.
+     - ``calibrator`` bench, cases of a ring dead once, dead late, dead twice, decaying under an
+       offset, and a last sign change 31 and 32 clocks before the end of the window.
    * - R10
      - The SNDR budget assumed the notch on target. With the notch 43 kHz low and 60 offset
        draws at 60 dB gain the minimum is 61.8 dB.
      - costs margin
      - SNDR budgeted at the worst calibrated notch.
-     - Model row sndr_5mhz at every corner with mismatch. Not built yet.
+     - ``model`` bench, row sndr_5mhz at every corner with 6 samples, at the calibrated notch.
    * - S1
      - A dead resonator (x1 and x2 never reaching the quantizer) still passes the -6 dBFS tone
        rows, because a 0.5 FS tone through a bare five-level quantizer comes out 0.8 dB high.
@@ -113,7 +121,8 @@ listed in ``signoff/pending`` until it lands.
      - may block the 2 to 10 MHz claim
      - The model must show 62 dB at 10 MHz with the worst calibrated notch, with A2 chosen for
        the strongest NTF near 10 MHz.
-     - Model run at 10 MHz. Not built yet.
+     - ``model`` bench, rows sndr_10mhz (62 dB at the calibrated notch with the table's A2) and
+       calibrated_g_10mhz at every corner with 6 samples.
    * - S3
      - The encoding of a negative A2 was undefined. Two's complement into a sign-magnitude bank
        reads A2 = -4 as -3.5 and makes the 10 MHz loop unstable.
@@ -174,7 +183,7 @@ listed in ``signoff/pending`` until it lands.
      - costs CPU, blocks model_agreement
      - loop_small dropped for the fitted notch. Ring frequency and pole radius fitted to x1 at
        the end of each p2 over 64 clocks.
-     - ``loop`` bench, row loop_resonator; ``ring`` bench, row ring_growth;
+     - ``loop`` bench, row loop_resonator; ``testmode`` bench, row ring_growth;
        ``tests/test_ring_fit.py``.
    * - V7
      - With short dead time p2 could start before an ss_cold decision, so the summer reset would
@@ -189,7 +198,8 @@ listed in ``signoff/pending`` until it lands.
      - blocks model_agreement and the notch rows
      - First integrator's error at the end of p2 held to 0.15 %. Ring amplitude after 1028
        clocks 0.3 to 1.5 times its start.
-     - ``settle`` bench, row settle_p2_error; ``ring`` bench, row ring_growth at every corner.
+     - ``settle`` bench, row settle_p2_error; ``testmode`` bench, rows ring_growth and
+       model_agreement at every corner, with the model's radius beside the transistor ring's.
    * - V9
      - model_agreement has no corner limit, so the ring runs at four corners, and slow corners
        spent 45 clocks on common-mode start-up.
@@ -203,6 +213,74 @@ listed in ``signoff/pending`` until it lands.
      - The second OTA is the first at 0.45 of its size (about 480 uA in its tail), and the first
        runs 10 % above its earlier current for its extracted load.
      - ``loop`` bench, row power; ``settle`` bench.
+   * - V11
+     - At ss_cold the test-mode ring falls to 0.00045 of its start in 1028 clocks (radius
+       0.9925) and the loop fit reads g 13.7 % low, so the calibrator's count dies and the loop
+       loses SQNR while the tone test still passes.
+     - blocks the notch rows and SNDR at ss_cold
+     - A run at ss_cold with every plate of the g path saved showed that the loss is the g
+       bank's reset in p1, not charge in flight at the end of p2 (design failures). The fix is
+       inside the drawn cell and waits, together with the settle_p2_error fix. The model
+       measures l1, l2 and g in each mode, so it reproduces the loss.
+     - ``testmode`` bench (transistor and model radius at every corner), row ring_growth;
+       ``model`` bench at ss_cold, where every calibration ends in ERROR; ``loop`` bench (l1,
+       l2, pole radius). Still failing at ss_cold.
+   * - V12
+     - The output common modes settle 2 to 24 mV from VCM at tt, ss_hot and ff_cold, so
+       cm_startup prints no figure.
+     - blocks cm_startup
+     - More common-mode loop gain, paid for within 5.4 mW. Not changed yet.
+     - ``cmfb`` bench, row cm_startup. Still failing.
+   * - V13
+     - The drawn g bank misses five of its six ratio rows, because bottom-plate routes couple to
+       the shared top node by amounts that do not scale with the bit.
+     - adds up to 24 kHz to the 10 MHz notch
+     - The array redrawn with planned routes and a grounded shield. Not changed yet.
+     - ``mismatch_fe`` bench, rows g0_ratio to g5_ratio. Still failing.
+   * - V14
+     - A separate calibrated loop bench would add four more long runs, and benches started in
+       row order put cmfb ahead of the loop.
+     - CI over its limit
+     - One ``loop`` bench per corner calibrates on the model first and prints the calibrated
+       figure only when its codes came from the calibration. The whole-loop rows stand first.
+     - CPU-minutes of the clean-clone CI, below.
+   * - W1
+     - At 10 MHz G = 59 leaves 6.8 % of g range, and at G = 63 a 6-bit G + 1 wraps to 0.
+     - fails notch_error_10mhz
+     - The calibrator never measures past 63. At 63 it raises ERROR when the target lies more
+       than three counts (73 kHz) above 63's reading, so a notch within the limit still counts
+       as tuned. The model prints the calibrated G at 10 MHz.
+     - ``calibrator`` bench cases out of reach at 63, g 8 % short at 10 MHz and the last target
+       in reach at 63; ``model`` bench, row calibrated_g_10mhz.
+   * - W2
+     - The normal-mode notch at ss_cold lies 130 kHz under the test-mode ring at the same codes,
+       and the tone test cannot see the notch.
+     - a notch far off passes every row
+     - The ``loop`` bench fits the loop equations with l1 and l2 free, the input delay of Cs1 and
+       the late part of the step, and holds the normal-mode notch at the calibrated code within
+       75 kHz. The model takes g for each mode at that mode's x2 amplitude.
+     - ``loop`` bench, row loop_notch; ``tests/test_loop_fit.py`` (known loops resolved to
+       10 kHz, noise scatter, input delay).
+   * - W3
+     - At 10 MHz the SNDR budget with the planned worst notch is 60.9 dB, short of 62 dB.
+     - SNDR missed at 10 MHz
+     - The count is resolved to a quarter from the clocks before the first and after the last
+       sign change. The A2 entries near 10 MHz are chosen on the model.
+     - ``model`` bench, row sndr_10mhz at every corner and 6 samples. Still failing.
+   * - W4
+     - Dropping loop_typical and loop_corners would remove rows that the specification asks
+       for and leave no whole-loop figure where the calibration fails.
+     - rows required
+     - The rows stay. The ``loop`` bench runs the nominal codes where the calibration ends in
+       ERROR and prints no calibrated figure there.
+     - ``loop`` bench at ss_cold; ``tests/test_loop_fit_bench.py``.
+   * - W5
+     - The CPU budget left out the model fault's reruns, a second transistor ring per corner and
+       the cmfb runs.
+     - CI over 120 minutes
+     - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
+       at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
+     - CPU-minutes of the clean-clone CI, below.
 
 Timed runs
 ----------

@@ -127,6 +127,90 @@ Timing and banks
   plates behind NMOS-only resets at vcm. At ss_cold an 8/0.15 um LVT NMOS near vcm is about
   2.0 kOhm (393 Ohm at tt), so charge was lost and the netlists went back. The later rewrite
   shares the top plates again, with CMOS switches.
+- **g bank not reset in p1 at ss_cold.** At ss_cold the test-mode ring fell to 0.00045 of its
+  start in 1028 clocks (radius 0.9925, 4.81 MHz), and the loop fit read g 10 to 15 % low with
+  x1 losing 2 to 5 % a clock. We saved every plate of the g path, both summing nodes and the
+  held plates in 80-clock runs of the ring and of the loop at ss_cold on the extracted first
+  integrator (G = 49, C2 = 2). The charge is not lost in p2. At the end of p2 in the ring, per
+  volt of x2, the bank's bottom plates lie 0.9 % under x2 (the second OTA has not recovered
+  1.2 % of its dip), its top plates 0.85 % above the summing node, and the summing-node errors
+  are +0.15 % (first OTA) and -0.45 % (second OTA). x1 then moves by 0.977 of the charge that
+  the plates move, as the feedback factor says.
+
+  The loss is in the reset. The top plates are reset through a half-width gate (8/16 um) on
+  p1e, and the bottom plates through the bus reset (8/16 um, p1d) in series with the bit's
+  select gate (16/32 um). Near VCM at 1.71 V and -40 C these gates are 890, 890 and 439 Ohm
+  (439 Ohm for a 16/32 um gate against 135 Ohm at tt and 279 Ohm at ss_hot, from a DC sweep of
+  each gate), so the plates return to VCM with a time constant of about 2.5 ns (0.7 ns at tt).
+  At the end of p1 the bottom plates still hold +1.6 % of the previous clock's x2 (bit 0,
+  +2.9 %) and the top plates -2.4 %, against 0.04 % at tt. In the next p2 the bank then moves
+  1.446 Ci1 of charge per volt of x2 where 1.531 is due.
+
+  x1's own loss is 0.4 % a clock in p2 and 0.14 % in p1. It comes from the first OTA's
+  summing-node error at the end of p1 (0.8 mV per volt of x1), which the top plates of about
+  four Ci1 share at the start of p2. The larger x1 loss of the earlier fits came from the
+  residue, which follows x2[n-1] = (x2[n] - c2 x1[n]) / l2, and from reading u 2.2 ns too late
+  (see Benches and measurements).
+
+  A resonator built from these measured terms has a radius of 0.9927 and rings at 4.82 MHz, and
+  the ring fitted on the same run gives 0.9925 and 4.81 MHz. Taking out one term at a time:
+
+  - without the reset residue, radius 0.9996 (0.66 after 1028 clocks), 4.90 MHz;
+  - without the shortfall at the end of p2, radius 0.9927, 4.87 MHz;
+  - without x1's own loss, radius 0.9948, 4.82 MHz.
+
+  The residue must be 0.3 % of g or less for a radius of 0.9988, which needs a reset time
+  constant of about 1.4 ns at ss_cold. The candidate fixes, sized at ss_cold:
+
+  - Fewer gates in series. Each bit's hold switches also reset its bottom plates in p1d, so the
+    select gate leaves the reset path, and the top-plate reset takes the drive switch's
+    16/32 um. The path is then about 880 Ohm and the time constant near 1 ns.
+  - Full-width reset gates alone (top and bus at 16/32 um) give about 1.3 kOhm, 1.5 ns and a
+    residue near 0.5 %, a radius near 0.9987, which is not enough.
+  - Bootstrapped NMOS resets with a constant gate drive of about 1.7 V, about four times
+    stronger near VCM, at the cost of a boost capacitor a switch.
+
+  The first was tried on a scratch copy of the schematic (a NAND of each select bit with p1db
+  drives its hold switches, and the top-plate reset is 16/32 um), in 80-clock ring runs fitted
+  over 64 clocks. At ss_cold the residue went from 2.1 % to zero and the radius from 0.9960 to
+  1.0006 (4.92 to 4.98 MHz), while at tt nothing moved (1.0008 both). A radius of 1.0006 grows
+  the ring 1.9 times in 1028 clocks, over the 1.5 bound. That is the growth from the error left
+  at the end of p2 (1 + c2 g e/2 is 1.0007 for e = 0.35 %), which the residue had hidden at
+  ss_cold, so this fix must land with the one for settle_p2_error. Every one of these changes
+  the drawn cell, so they wait. Nothing outside it reaches the reset: the phases cell leaves
+  about 1.6 ns of p1 before the bus reset starts, and 1 ns more would still leave 2.4 %. A
+  faster second OTA would recover its 1.2 % dip, which moves the ring by 50 kHz but not the
+  radius, and the loop has 0.08 mW of power left.
+
+  In normal mode the DAC's top plates are reset the same way (half-width gates on p1e) and
+  hold -1.55 % of the previous clock's level at the end of p1 at ss_cold (time constant about
+  2.3 ns), while its bottom plates are back at VCM within 0.01 %. The ring does not see this,
+  since TEST holds the DAC. Over 67 clocks of the loop the residues cannot be told apart from
+  x1's own loss by regression, because x2[n-1] and v[n-1] are nearly fixed combinations of
+  x1, x2 and u there. With the g residue taken out at its measured charge, the normal-mode
+  step reads x1 -2.7 % (standard error 0.3 %) and g 1.432, with the DAC residue significant
+  beside them.
+
+Calibrator and model
+--------------------
+
+- **Setup slack of 0.48 ns on the calibrator.** The first RTL decided on a reading in the same
+  clock that latched it, a 19.6 ns path at the flow's slow corner. The reading now has a clock
+  of its own, which gives 3.61 ns of setup slack at the slow corner.
+- **Bit kept on the plain count.** Keeping a g bit when twice the count was at most the target
+  picked G = 44 at 3.3 MHz (23 kHz off) where 43 is 15 kHz off, because a code whose count
+  equals the target can still lie above it. Bits are now kept on the reading resolved to a
+  quarter count.
+- **Quarter count from the end phase alone.** Resolving the count from the clocks after the last
+  sign change only let a 3-sigma comparator offset move the reading by a whole count, and at
+  5 MHz the calibrator chose G = 46 at 47.5 kHz where 45 was 9.5 kHz off. The reading now adds
+  the clocks before the first sign change, and the worst 5 MHz error of the ratio sweep fell
+  to 38 kHz.
+- **Model ring read but not its normal-mode notch.** With block-simulated terms at tt and
+  ff_cold the 10 MHz calibration takes G = 60, whose normal-mode notch is 80 to 90 kHz off,
+  where 59 lies 4 kHz off. The model's own ring reads about 20 kHz under the ideal ring that
+  sets the target, and its normal-mode notch lies about 25 kHz above its test-mode ring
+  (g 1.5300 in normal mode against 1.5237 in test mode at G = 49, tt).
 
 Layout of the first integrator
 ------------------------------
@@ -214,3 +298,13 @@ Benches and measurements
   netlist it moved the fitted g by 2.8 % at tt and c2 by 1.3 % at ss_cold, so it was not taken.
   The same with trtol=20 moved the coefficients 0.45 % on the first cut. bypass=1 and itl4=20
   gave no gain.
+- **Input read at the wrong instant in the loop fit.** The fit read u at the pins when p1e
+  fell, but the input switches and Cs1 pass the tone with a delay of 0.62 ns at tt and 2.25 ns
+  at ss_cold. Since u is correlated with x1 and x2, the error went into g and l1, and at
+  ss_cold it moved the fitted notch by about 200 kHz a nanosecond. The fit now takes the delay
+  that leaves the smallest first-integrator residual (input_delay_ns). The second integrator's
+  fit also has a term for the part of the p2 step that the c2 bank misses by letting go of x1
+  before p2 ends (c2_early, 0.6 % of c2 at tt), which had read as 0.5 % of gain a clock in x2.
+  On the 300-clock run at tt the x1 residual fell from 6.97 to 0.19 mV, the notch's standard
+  error from 33 to 4 kHz, and the notch moved from 4.958 to 4.993 MHz, 1 kHz from a free
+  two-state fit of the same clocks.

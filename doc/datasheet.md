@@ -9,8 +9,8 @@ feeds the code back into the first integrator. The a2 feedforward weight is chos
 the NTF is 1 - (2 - c2 g) z^-1 + z^-2 and the STF is 1.
 
 This revision closes the loop on transistors at all four corners, with the first integrator
-drawn and extracted. The real-number model and the start-up calibrator are not built yet, so
-the rows that need them are open.
+drawn and extracted, and adds the start-up calibrator (RTL, routed on sky130hd) and a
+real-number model of the loop built from block simulations at each corner and mismatch sample.
 
 ## Pins
 
@@ -41,7 +41,66 @@ settled within 2.4 ns of CLK falling in the first cut; it has not been measured 
 | 5 MHz | 2 | 49 | +20 | 010100 |
 | 10 MHz | 6 | 59 | -4 | 100100 |
 
-G is the nominal code. In use the calibrator will set G, and A2 from G and C2.
+G is the nominal code. In use the calibrator sets G, and A2 from G and C2.
+
+## Calibrator
+
+The calibrator (`rtl/calibrator.sv`, 1030 cells on sky130hd) runs once after START. It holds TEST,
+waits 128 clocks for the common-mode loops, and then tries each g bit from the MSB. A trial
+asserts CLEAR for 4 clocks and KICK for 1, waits 4 clocks and counts the sign changes of D[2]
+over 1024 clocks. The count is resolved to a quarter from the clocks before the first and after
+the last sign change, and the bit is kept when that reading is at most twice the target. A window
+with no sign change in its last 32 clocks is a dead ring. It is repeated once, and a second dead
+ring ends the search with ERROR. G and G + 1 are then compared and the closer is kept; G is never
+measured past 63. A2 follows from G and C2 by a 15-entry table, the integrators are cleared, TEST
+is released and DONE is raised. A search takes about 6,344 clocks (127 us) without repeats.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | input | the modulator's CLK, asynchronous reset |
+| start | input | starts a calibration |
+| d2 | input | D[2] of the modulator |
+| c2[3:0] | input | the band code C2 |
+| target[11:0] | input | the wanted count over 1024 clocks, in half counts |
+| test, kick, clear | output | to the modulator's TEST, KICK and CLEAR |
+| g[5:0], a2[5:0] | output | to G and A2 (A2 in sign and magnitude) |
+| done, error | output | DONE after a search that ended on a code; ERROR after two dead rings or a target out of reach |
+
+The flow (`make flow`, the stock OpenROAD flow on sky130hd at 50 MHz with a 5 % derate) gives
+3.61 ns of setup slack at ss_n40C_1v60, 0.084 ns of hold slack at ff_n40C_1v95 and no routing
+violation (`signoff sim signoff/modulator.toml flow`).
+
+## Calibration targets
+
+The target input is the typical model's test-mode ring, read the way the calibrator reads it, at
+the g whose normal-mode notch is the wanted frequency, in half counts. `make target-table`
+(`python3 -m model.targets`) writes the whole table from 2 to 10 MHz in 0.1 MHz steps into
+`model/target_table.json`.
+
+| notch | C2 | target | target[11:0] |
+|---|---|---|---|
+| 2 MHz | 1 | 163 | 0x0A3 |
+| 5 MHz | 2 | 409 | 0x199 |
+| 10 MHz | 6 | 818 | 0x332 |
+
+## Model
+
+The model (`model/loop_model.sv`, run in Verilator with the calibrator RTL) follows the loop
+equations with each non-ideal term named after its cause:
+
+    d1[n]    = c1 (u[n] - v[n]) - g x2[n]
+    x1s[n+1] = l1 x1[n] + (1 - e1) d1[n] + n1[n]
+    x1[n+1]  = x1s[n+1] + e1 d1[n]
+    x2[n+1]  = l2 x2[n] + c2 x1s[n+1] + n2[n]
+    y[n]     = u[n] + a1 x1[n] + a2 x2[n],   v[n] = Q5(y[n])
+
+Every term is simulated at the corner and mismatch sample of the run, with the first integrator
+extracted: the capacitor ratios as charge moved in the real phases (`benches/blocks/ratios_fe.sp`,
+`benches/mismatch_be.sp`, `benches/blocks/summer.sp`), the four comparator offsets
+(`benches/blocks/comparators.sp`), and l1, l2, e1 and g in each mode from 22 clocks of the whole
+modulator (`benches/blocks/resonator.sp`), fitted at the phase ends. The radius and frequency
+follow from these terms. The noise at x1 and x2 is a hand kT/C estimate, not a .noise run, and
+the output swing is an assumed 1 FS. The block simulations take about 2 CPU-minutes a run.
 
 ## Performance
 
