@@ -18,6 +18,7 @@ run: layout model
 	signoff sim signoff/modulator.toml model --corner $(CORNER) --samples 0 --out $(RUN)
 	$(PYTHON) -m model.plot $(RUN)/spec/model/$(CORNER)/spectrum_5mhz.npy build/model_spectrum_$(CORNER).png \
 		--title "model at $(CORNER), calibrated 5 MHz notch, -6 dBFS"
+	@grep -E '^(notch_error|g_[0-9]+mhz|a2_|sndr|radius_(test|normal)|noise_)' $(RUN)/spec/model/$(CORNER)/command.log
 	@echo "spectrum: build/model_spectrum_$(CORNER).png"
 
 # Verilator binary of the loop model with the calibrator RTL, in build/model

@@ -66,10 +66,12 @@ listed in ``signoff/pending`` until it lands.
      - The kick fixes the ring phase, so an ideal count lies 0.1 below to 0.9 above
        2 f0 1024/fs, and at 10 MHz two codes can tie with the notch 75.7 kHz off.
      - blocks notch_error_10mhz
-     - The target count is the model's ideal test-mode count with the calibrator's own kick,
-       wait and window.
-     - ``calibrator`` bench, whose readings are checked to the exact count against the ideal
-       ring, and the ``model`` bench's notch rows; targets from ``model/targets.py``.
+     - The target is the typical corner model's test-mode ring, read the calibrator's way, at
+       the g whose normal-mode notch is the wanted frequency, in half counts. One implementation
+       of the reading generates the table and serves every bench.
+     - ``calibrator`` bench, whose readings are checked to the exact count against a replica
+       of the model's ring, ideal and typical; the ``model`` bench's notch rows; the table
+       written by ``python3 -m model.targets``.
    * - R6
      - The MIM edge term makes a small g unit against a large Ci1 read 5.6 % low at ff_cold, so
        the 10 MHz code clamps and the notch is 91 kHz off.
@@ -143,7 +145,8 @@ listed in ``signoff/pending`` until it lands.
      - Benches start from the common mode (.ic on the OTA outputs and CMFB lines). Solver
        settings are taken only when the tone moves under 0.1 dB and the coefficients under
        0.2 %. Device reduction was tried and withdrawn (design failures).
-     - Timed runs below. Not met: the best 300-clock run is 30.4 minutes (ss_hot).
+     - Timed runs below. The 300-clock run took 13.3 to 16.1 minutes in the last clean-clone
+       CI, under the 20-minute aim.
    * - V2
      - 1.7 ns of dead time at tt and 2.1 ns at ss_cold left p2 at 7.7 ns, while the settle bench
        judged an ideal 9 ns window.
@@ -265,8 +268,10 @@ listed in ``signoff/pending`` until it lands.
      - At 10 MHz the SNDR budget with the planned worst notch is 60.9 dB, short of 62 dB.
      - SNDR missed at 10 MHz
      - The count is resolved to a quarter from the clocks before the first and after the last
-       sign change. The A2 entries near 10 MHz are chosen on the model.
-     - ``model`` bench, row sndr_10mhz at every corner and 6 samples. Still failing.
+       sign change, the targets come from the typical model, and the A2 entries for C2 = 5 and
+       6 (264/C2) keep A2 = -4 from G = 59 to 62, the best of a sweep on the model.
+     - ``model`` bench, row sndr_10mhz at every corner and 6 samples. Met at tt and ff_cold,
+       still failing at ss_hot samples 4 to 6 and at ss_cold.
    * - W4
      - Dropping loop_typical and loop_corners would remove rows that the specification asks
        for and leave no whole-loop figure where the calibration fails.
@@ -280,41 +285,69 @@ listed in ``signoff/pending`` until it lands.
      - CI over 120 minutes
      - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
        at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
-     - CPU-minutes of the clean-clone CI, below.
+     - CPU-minutes of the clean-clone CI, below: 233 in the last one.
 
 Timed runs
 ----------
 
-These are benchmarks, not timed tests. Each time is ngspice's user CPU time for one run on one
-thread, measured with ``time`` around ``signoff sim signoff/modulator.toml BENCH --corner
-CORNER`` on the schematic, while 10 to 13 other ngspice jobs shared the eight cores, so the same
-run can vary by about 20 % from one hour to the next.
+These are benchmarks, not timed tests.
 
-- The 300-clock whole-loop run (``loop``) took 31.1 minutes at tt, 30.4 at ss_hot, 32.5 at
-  ss_cold and 33.2 at ff_cold with the reference settings (KLU, reltol=1e-3, 0.13 ns maximum
-  step, OTA outputs and CMFB lines started at their common mode). The first cut took 48, 49
-  and 61 minutes. The 20-minute target is not met.
+The last ``.ci/run`` on a clean clone of the revision that added the model and the calibrator
+took 32.7 minutes on eight cores with nothing else running, and 233 CPU-minutes (user and system
+time of the whole run, pytest, the layout, the model build and the flow included), against the
+400-minute budget. Its ``make test`` took 1946 s. The share of each bench below is the wall
+time of its run folders, each a single-threaded run while eight ran at once, summed over its
+corners and samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes
+   * - ``loop`` (2.1 to 2.4 minutes of block simulations and calibration, then 13.3 to 16.1
+       minutes of the 300-clock run)
+     - 4
+     - 67.5
+   * - ``model`` (24 samples and the tt run of model_g_test)
+     - 25
+     - 55.1
+   * - ``cmfb``
+     - 4
+     - 30.0
+   * - ``testmode`` (141 clocks at tt, 77 elsewhere, with the model's ring)
+     - 4
+     - 26.2
+   * - ``quantizer``
+     - 4
+     - 17.8
+   * - ``settle``
+     - 4
+     - 13.4
+   * - mismatch decks (``mismatch_fe``, ``mismatch_comparator``, ``mismatch_summer``,
+       ``mismatch_be``)
+     - 54
+     - 14.1
+   * - ``flow`` (two cores)
+     - 1
+     - 3.0
+   * - ``ota``, ``summer``, ``calibrator``
+     - 6
+     - 3.9
+
+The three planted faults of the models configuration took 150 s, the first integrator's own
+configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier
+sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maximum step). Those
+runs shared the cores with other simulations and this one did not. The earlier revision was not
+rerun on an idle machine, so how much of the difference is load has not been measured.
+
+Earlier measurements, kept for the solver settings they judged:
+
 - abstol=1e-10, vntol=1e-5 and trtol=10 with a 1 ns maximum step took 21.7 minutes at tt and
-  23.6 at ss_cold, but moved the fitted g by 2.8 % at tt and c2 by 1.3 % at ss_cold against the
-  reference settings (``python3 -m measure.compare``), so it was not taken. The tone moved by
-  0.02 dB at tt.
-- The test-mode ring (``ring``, 141 clocks) took 14.3 minutes at tt and 15.1 at ss_cold.
-- A profile of 40 clocks of the first cut at tt put 77 % of the time in device evaluation, at
-  4.1 Newton iterations a point and about 290 accepted and 70 rejected points a clock, most in
-  the nanosecond after each CLK edge.
-- A profile (``rusage all``) of the first 20 clocks of the current ``loop`` deck at tt with the
-  first integrator extracted, while ten other runs shared the eight cores, counted 4,841
-  equations, 251 accepted and 40 rejected points a clock and 4.4 Newton iterations a point,
-  with 72 % of the analysis in device load and 14 % in factoring; 198 s for the 20 clocks. The
-  0.13 ns maximum step alone sets 154 of those points a clock, so it is the next lever, to be
-  judged against the tone and coefficient criteria like the solver settings above. Fewer events
-  a clock is still untried.
-- The whole ``.ci/run`` from a clean clone took 89.7 minutes on eight cores, against the
-  45-minute target and CI's 120. Its only failing item was a pending row that no longer failed,
-  which was then removed. The four whole-loop runs on the extracted first integrator took 50 to
-  71 minutes of wall time each there, and they set the total.
-- After the settling fix, ``.ci/run`` from a clean clone took 90.4 minutes on eight cores, while
-  two crossed-corner runs shared the cores. The four whole-loop runs took 46 (ss_hot) to 75
-  (ff_cold) minutes of wall time each. The next ``.ci/run``, with one or two crossed-corner runs
-  beside it, took 80.5 minutes (``make test`` 4796 s). Both targets, 20 minutes a loop run and
-  45 minutes for CI, are still missed.
+  23.6 at ss_cold against 31.1 and 32.5 with the reference settings, but moved the fitted g by
+  2.8 % at tt and c2 by 1.3 % at ss_cold (``python3 -m measure.compare``), so it was not taken.
+  The tone moved by 0.02 dB at tt.
+- A profile (``rusage all``) of the first 20 clocks of the ``loop`` deck at tt with the first
+  integrator extracted counted 4,841 equations, 251 accepted and 40 rejected points a clock and
+  4.4 Newton iterations a point, with 72 % of the analysis in device load and 14 % in
+  factoring. The 0.13 ns maximum step alone sets 154 of those points a clock.

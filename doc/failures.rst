@@ -196,7 +196,8 @@ Calibrator and model
 
 - **Setup slack of 0.48 ns on the calibrator.** The first RTL decided on a reading in the same
   clock that latched it, a 19.6 ns path at the flow's slow corner. The reading now has a clock
-  of its own, which gives 3.61 ns of setup slack at the slow corner.
+  of its own, which gave 3.61 ns of setup slack at the slow corner (2.34 ns with the present
+  A2 table).
 - **Bit kept on the plain count.** Keeping a g bit when twice the count was at most the target
   picked G = 44 at 3.3 MHz (23 kHz off) where 43 is 15 kHz off, because a code whose count
   equals the target can still lie above it. Bits are now kept on the reading resolved to a
@@ -207,10 +208,25 @@ Calibrator and model
   the clocks before the first sign change, and the worst 5 MHz error of the ratio sweep fell
   to 38 kHz.
 - **Model ring read but not its normal-mode notch.** With block-simulated terms at tt and
-  ff_cold the 10 MHz calibration takes G = 60, whose normal-mode notch is 80 to 90 kHz off,
-  where 59 lies 4 kHz off. The model's own ring reads about 20 kHz under the ideal ring that
-  sets the target, and its normal-mode notch lies about 25 kHz above its test-mode ring
-  (g 1.5300 in normal mode against 1.5237 in test mode at G = 49, tt).
+  ff_cold the 10 MHz calibration took G = 60, whose normal-mode notch is 63 to 128 kHz off,
+  where 59 lies 0.4 to 46 kHz off. Two offsets added up. The targets came from the ideal ring,
+  and the model bench's copy of the reading still used an older rule (end phase only, from a
+  later pair of states), which gave 821 half counts where the calibrator's own reading of the
+  ideal ring gives 820. The model's normal-mode g also lies 0.4 % above its test-mode g at tt,
+  which puts the notch about 25 kHz above the ring. One implementation of the reading
+  (``model/targets.py``) now serves the calibrator bench, the sweep and the model bench, and the
+  targets are generated from the typical corner's model: its own test-mode ring, read the
+  calibrator's way, at the g whose normal-mode notch is the wanted frequency (818 half counts at
+  10 MHz). G = 59 is now chosen in every tt and ff_cold sample.
+- **A2 near 10 MHz one step low at G = 62.** The table entry 256/C2 gave A2 = -5 at G = 62,
+  C2 = 6, and the model's SNDR at 10 MHz at ss_hot was 1.2 to 5 dB under that with -4. A sweep
+  of A2 over every corner and sample showed no gain from a real NTF pole beyond about -0.1.
+  The entries for C2 = 5 and 6 are now 264/C2 (53 and 44), which keep A2 = -4 from G = 59 to 62.
+- **x1 loses 1.5 % a clock at ss_hot in normal mode.** The model's block simulation at ss_hot
+  reads l1 = 0.985 in normal mode against 0.994 in test mode, which puts the normal-mode radius
+  at 0.995 and costs the 10 MHz SNDR 1 to 5 dB in samples 4 to 6 (57.2 to 61.4 dB). The whole
+  loop fit at ss_hot agrees (l1 0.985). The cause is not separated yet. The resets of the g bank
+  and the DAC, which lose charge at ss_cold (see Timing and banks), are the first suspects.
 
 Layout of the first integrator
 ------------------------------

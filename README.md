@@ -11,9 +11,16 @@ switched-capacitor bank g, with feedforward from the input and both integrator o
 passively at a five-level flash quantizer. A capacitive DAC feeds the quantizer's code back into
 the first integrator.
 
-This revision closes the loop at all four corners on transistors, with the first integrator
-drawn, extracted and simulated from its layout in every bench. The calibrator and the
-real-number model are not built yet, and the rows that need them are open.
+A start-up calibrator (SystemVerilog, routed on sky130hd) kicks the resonator in test mode,
+counts the sign changes of the middle comparator over 1024 clocks and searches for the g code
+whose count matches a target. A real-number model of the loop, run in Verilator with the
+calibrator RTL, takes its terms from block simulations at each corner and mismatch sample and
+carries the calibration and the long spectra.
+
+This revision runs the whole loop on transistors at all four corners at the model's calibrated
+code, with the first integrator drawn, extracted and simulated from its layout in every bench.
+The slow-cold corner is still open: the g bank's reset in p1 is too slow there, the test-mode
+ring decays, and every calibration ends in ERROR.
 
 ```
             +--------------------------- g bank (-g x2) -----------------------+
@@ -36,37 +43,47 @@ real-number model are not built yet, and the rows that need them are open.
 
 Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold
 (1.89 V, -40 C). Every figure below comes from one `make test` on a clean clone (which runs
-`signoff run signoff/modulator.toml`), with the first integrator simulated from its extracted
-layout (capacitance only) and every other cell as a schematic with estimated wire loads; signoff
-prints these as "on the schematic" because the modulator as a whole is not drawn. Schematic
-figures are named as such and come from `signoff sim` of the same bench at the same corner
-with the first integrator's layout key taken out. Rows that are not met, or whose part is not built, are listed in
+`signoff run signoff/modulator.toml`). Transistor figures simulate the first integrator from its
+extracted layout (capacitance only) and every other cell as a schematic with estimated wire
+loads, which signoff prints as "on the schematic" because the modulator as a whole is not drawn.
+Model figures come from the real-number model with its terms simulated on the same netlists at
+that corner and sample. Rows that are not met, or whose part is not built, are listed in
 `signoff/pending`, which CI prints.
 
-| row | limit | result | corners |
+| row | limit | result | source, corners |
 |---|---|---|---|
-| loop_typical and loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.11 dB tt, 0.14 ss_hot, 0.13 ss_cold, 0.12 ff_cold (met) | all four |
-| power, whole loop | at most 5.4 mW | 5.32 mW (met) | tt |
-| loop_comparator_activity: comparators stuck over 256 clocks | none | none; all five levels used (met) | all four |
-| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.68 (ss_cold) to 4.98 MHz (tt) (met) | all four |
-| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | **2.3 % tt, 2.3 % ss_hot, 13.7 % ss_cold (g 1.322 against 1.531), 2.6 % ff_cold (not met)** | all four |
-| loop_thresholds: worst fitted threshold | within 10 % | 4.5 % ss_hot to 9.1 % ff_cold (met) | all four |
-| dead_time_short and dead_time_long: p2d falling to p1e rising | 0.3 to 0.6 ns | 0.33 ns at ff_cold to 0.56 ns at ss_hot (met) | all four |
-| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | all four |
-| ota_phase_margin, integrating phase | at least 55 deg | 72.5 deg at ff_cold (met) | all four |
-| ota_hold_phase_margin, holding phase | at least 55 deg | 60.9 deg at ss_cold (met) | all four |
-| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.74 ns at ss_hot, 8.89 ns at ss_cold (met) | ss_hot, ss_cold |
-| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.35 % ss_cold to 0.43 % ss_hot and tt (not met)** | all four |
-| cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 8.7 clocks (met) | all four |
-| cm_startup: after a 1 us supply ramp | at most 2000 ns | 160 ns at ss_cold; **no figure at tt, ss_hot and ff_cold, where x1 settles at 902 to 914 mV and x2 at 876 to 891 mV (not met)** | all four |
-| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.36 tt, 0.54 ss_hot, 0.62 ff_cold; **0.0004 ss_cold (not met)** | all four |
-| testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | tt |
-| quantizer_thresholds, all four comparators evaluating | within 10 % | 2.0 % ss_cold to 9.0 % ff_cold (met) | all four |
-| comparator_offset, 30 fixed-seed samples | at most 5 mV sigma | 2.80 mV (met) | tt |
-| ota1_offset, ota2_offset, 8 samples | at most 5 mV sigma | 0.90 and 1.50 mV (met) | tt |
-| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | tt |
-| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | tt |
-| notch_error at 2, 5 and 10 MHz, sndr_5mhz, model_agreement, loop_calibrated, calibrator and flow rows | | not built (model, calibrator) | |
+| loop_typical, loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.105 dB tt, 0.114 ss_hot, 0.131 ss_cold, 0.115 ff_cold (met) | transistors, all four |
+| loop_calibrated: the same at the model's calibrated G and A2 | within 1 dB | 0.105 dB tt (G 49), 0.114 ss_hot (G 51), 0.115 ff_cold (G 49); **no figure at ss_cold, where the calibration ends in ERROR** | transistors, all four |
+| loop_notch: normal-mode notch at the calibrated code | within 75 kHz of 5 MHz | -7.4 kHz tt, -16.4 ss_hot, -20.8 ff_cold; **no figure at ss_cold** (4.740 MHz at the nominal code) | transistors, all four |
+| power, whole loop | at most 5.4 mW | 5.32 mW (met) | transistors, tt |
+| loop_comparator_activity, loop_thresholds | none stuck, within 10 % | none stuck; 5.0 % ss_cold to 9.1 % ff_cold (met) | transistors, all four |
+| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.740 (ss_cold) to 4.993 MHz (tt) (met) | transistors, all four |
+| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | 1.36 % tt, 1.66 % ff_cold; **5.34 % ss_hot (g 4 to 5 % short, absorbed by the calibration), 10.7 % ss_cold (g 1.367 against 1.531)** | transistors, all four |
+| dead_time_short, dead_time_long | 0.3 to 0.6 ns | 0.326 ns ff_cold to 0.558 ns ss_hot (met) | transistors, all four |
+| model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.084 % tt, 0.097 ss_hot, 0.379 ss_cold, 0.071 ff_cold (met) | both, all four |
+| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.36 tt, 0.54 ss_hot, 0.62 ff_cold; **0.00045 ss_cold** | transistors, all four |
+| testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | transistors, tt |
+| notch_error_2mhz, _5mhz, _10mhz: notch after calibration | within 75 kHz | worst 4.3, 12.9, 20.9 kHz tt; 34.5, 54.5, **82.7** ss_hot; 12.2, 28.3, 46.2 ff_cold; **ERROR at ss_cold** | model, 6 samples a corner |
+| sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 68.3 dB tt, 64.2 ss_hot, 67.6 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |
+| sndr_10mhz: the same at 10 MHz | at least 62 dB | 63.5 dB tt, 63.6 ff_cold worst; **57.2 ss_hot, no figure at ss_cold** | model, 6 samples a corner |
+| calibrated_g_10mhz | at most 61 | 59 tt and ff_cold; **62 at ss_hot, ERROR at ss_cold** | model, 6 samples a corner |
+| model_g_test: test-mode g at G = 49 | within 2 % | -0.49 % (met) | model, tt |
+| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | transistors, all four |
+| ota_phase_margin, ota_hold_phase_margin | at least 55 deg | 72.4 deg at ff_cold, 60.9 deg at ss_cold (met) | transistors, all four |
+| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.74 ns ss_hot, 8.89 ns ss_cold (met) | transistors, ss_hot and ss_cold |
+| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.35 % ss_cold to 0.43 % ss_hot** | transistors, all four |
+| cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 8.7 clocks (met) | transistors, all four |
+| cm_startup: after a 1 us supply ramp | at most 2000 ns | 160 ns at ss_cold; **no figure at tt, ss_hot and ff_cold, where x1 settles at 902 to 914 mV and x2 at 876 to 891 mV** | transistors, all four |
+| quantizer_thresholds, all four comparators evaluating | within 10 % | 2.0 % ss_cold to 9.0 % ff_cold (met) | transistors, all four |
+| comparator_offset (30 samples), ota1_offset, ota2_offset (8 samples) | at most 5 mV sigma | 2.80, 0.90 and 1.50 mV (met) | transistors, tt |
+| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | transistors, tt |
+| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | transistors, tt |
+| calibrator_bench, calibrator_reset | no failure, no unknown output | 0 failures over 28 cases, 0 unknown outputs (met) | RTL around the model |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, none | 2.34 ns, 0.09 ns, 0 violations (met) | routed calibrator, sky130hd |
+
+The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit
+4's plates tied to bit 3 in the drawn array, and a hold switch on the wrong plate in the layout)
+are all caught. That `make test` took 32.7 minutes on eight cores and 233 CPU-minutes.
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
 OTA gain row on the extracted cell, and its planted layout fault is caught.
@@ -77,17 +94,22 @@ Two commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the whole modulator on transistors at the typical corner for 300 clocks with a -6 dBFS tone at 5.078125 MHz and prints the tone error, the power and the fitted loop coefficients (46 to 75 minutes of wall time a corner in CI with the first integrator extracted, while other runs shared the cores) |
+| `make` | runs the model at the typical corner: the block simulations on the extracted first integrator, the calibration at 2, 5 and 10 MHz with the calibrator RTL, the notch error before and after it, SNDR at 5 and 10 MHz, and the 5 MHz spectrum as `build/model_spectrum_tt.png` (about 3 minutes on one thread) |
 | `make test` | runs the measurement tests (pytest) and then `signoff run` on every configuration in `signoff/` |
 
-`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner, and `make testmode` counts
-the test-mode ring over 1024 clocks (over two hours on one thread, so CI fits the ring over 64
-clocks instead). `make layout` draws the first integrator into build/, and `make crossed` runs the
-block benches at the crossed corners, outside CI.
-The design notes are in `doc/`: the datasheet, the design review and the design failures.
+`make loop` runs the whole modulator on transistors for 300 clocks at the model's calibrated
+5 MHz code (about 17 minutes on one thread), and `make loop-nominal` the same at the nominal
+codes. `make bench BENCH=testmode CORNER=ss_cold` runs one bench at one corner, and `make
+testmode` counts the test-mode ring over 1024 clocks on transistors (over two hours on one
+thread). `make flow` routes the calibrator, `make calibration-sweep` runs the calibrator on the
+model against injected ratio errors, and `make target-table` writes the calibrator's targets.
+`make layout` draws the first integrator into build/, and `make crossed` runs the block benches
+at the crossed corners, outside CI. The design notes are in `doc/`: the datasheet, the design
+review, the design failures, the crossed corners and the calibration sweep.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice and the SKY130 PDK under `$PDK_ROOT`. `signoff run` prints one verdict as its last line,
+ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`,
+Magic and the SKY130 PDK under `$PDK_ROOT`. `signoff run` prints one verdict as its last line,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 list of open items in `signoff/pending`, which CI prints. Python scripts use numpy and scipy, and
 `.ci/run` installs them with matplotlib and pytest into a private environment.

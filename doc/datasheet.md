@@ -45,7 +45,7 @@ G is the nominal code. In use the calibrator sets G, and A2 from G and C2.
 
 ## Calibrator
 
-The calibrator (`rtl/calibrator.sv`, 1030 cells on sky130hd) runs once after START. It holds TEST,
+The calibrator (`rtl/calibrator.sv`, 1,045 cells and 9,619 um2 after synthesis on sky130hd) runs once after START. It holds TEST,
 waits 128 clocks for the common-mode loops, and then tries each g bit from the MSB. A trial
 asserts CLEAR for 4 clocks and KICK for 1, waits 4 clocks and counts the sign changes of D[2]
 over 1024 clocks. The count is resolved to a quarter from the clocks before the first and after
@@ -67,8 +67,8 @@ is released and DONE is raised. A search takes about 6,344 clocks (127 us) witho
 | done, error | output | DONE after a search that ended on a code; ERROR after two dead rings or a target out of reach |
 
 The flow (`make flow`, the stock OpenROAD flow on sky130hd at 50 MHz with a 5 % derate) gives
-3.61 ns of setup slack at ss_n40C_1v60, 0.084 ns of hold slack at ff_n40C_1v95 and no routing
-violation (`signoff sim signoff/modulator.toml flow`).
+2.34 ns of setup slack at ss_n40C_1v60, 0.09 ns of hold slack at ff_n40C_1v95 and no routing
+violation, in the `flow` bench of one clean-clone `make test`.
 
 ## Calibration targets
 
@@ -102,14 +102,60 @@ modulator (`benches/blocks/resonator.sp`), fitted at the phase ends. The radius 
 follow from these terms. The noise at x1 and x2 is a hand kT/C estimate, not a .noise run, and
 the output swing is an assumed 1 FS. The block simulations take about 2 CPU-minutes a run.
 
+## Calibration on the model
+
+The table gives the distance of the model's normal-mode notch from the target before calibration
+(at the band plan's nominal G) and after it, over the 6 fixed-seed mismatch samples of each corner.
+Every figure comes from the model with its terms simulated at that corner and sample on the
+extracted first integrator, in the `model` bench of one clean-clone `make test`
+(`signoff run signoff/modulator.toml`). The limit after calibration is 75 kHz.
+
+| corner | 2 MHz before | 2 MHz after | 5 MHz before | 5 MHz after | 10 MHz before | 10 MHz after | G at 10 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 to 4.3 kHz | 1.8 to 4.3 kHz | 3.5 to 12.9 kHz | 3.5 to 12.9 kHz | 0.4 to 20.9 kHz | 0.4 to 20.9 kHz | 59 |
+| ss_hot | 29.9 to 64.6 kHz | 0.9 to 34.5 kHz | 71.8 to 158.2 kHz | 22.1 to 54.5 kHz | 170 to 355 kHz | 12.1 to 82.7 kHz | 61 to 62 |
+| ss_cold | 73 to 270 kHz | ERROR | 152 to 668 kHz | ERROR | 332 to 1455 kHz | ERROR | ERROR |
+| ff_cold | 1.6 to 12.2 kHz | 1.6 to 12.2 kHz | 3.4 to 28.3 kHz | 3.4 to 28.3 kHz | 5.2 to 46.2 kHz | 5.2 to 46.2 kHz | 59 |
+
+At tt and ff_cold the nominal codes already land on target, so the calibrator keeps them. At
+ss_hot the g bank reads about 4 % short and the calibration takes G up by 1 to 3 codes. At ss_cold
+the test-mode ring decays (model radius 0.986 to 0.987) and every window is a dead ring, so each
+calibration ends in ERROR. That corner, and ss_hot sample 5 at 10 MHz (82.7 kHz), miss the limit.
+
+SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 68.3 to
+69.2 dB at 5 MHz and 63.5 to 68.4 dB at 10 MHz at tt, 64.2 to 65.9 and 57.2 to 64.5 dB at ss_hot,
+and 67.6 to 69.3 and 63.6 to 66.2 dB at ff_cold. The noise in these runs is a hand kT/C estimate
+(342 uFS a clock at x1 at tt), not a .noise analysis.
+
+![Model spectrum at tt, calibrated 5 MHz notch](model_spectrum_tt.png)
+
+The spectrum is the 65,536-clock run of the model at tt with the terms of the nominal sample
+(`make run`, which calls `signoff sim signoff/modulator.toml model --corner tt --samples 0` and
+`python3 -m model.plot`). It gives 69.3 dB of SNDR in the 200 kHz band.
+
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
-figure. In short, in `make test` with the first integrator extracted, the whole loop passes a
--6 dBFS tone at 5.078125 MHz within 0.15 dB at every corner, uses all five levels and draws
-5.32 mW at tt. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step
-to 0.5 % in 8.74 ns at ss_hot and 8.89 ns at ss_cold. The fitted loop coefficients miss 2 % at
-every corner (13.7 % at ss_cold, where g reads low), and the test-mode ring decays at ss_cold.
+figure. In short, in one clean-clone `make test` with the first integrator extracted, the whole
+loop at the model's calibrated 5 MHz code passes a -6 dBFS tone at 5.078125 MHz within 0.14 dB
+at every corner, uses all five levels and draws 5.32 mW at tt. The normal-mode notch fitted to
+those runs lies 7.4 kHz (tt), 16.4 kHz (ss_hot) and 20.8 kHz (ff_cold) under 5 MHz. At ss_cold
+the calibration ends in ERROR, the loop runs the nominal codes, and its notch lies at 4.740 MHz.
+The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to 0.5 % in
+8.74 ns at ss_hot and 8.89 ns at ss_cold.
+
+The fitted loop coefficients of those runs agree with the model's block-simulated terms at the
+same corner within 2 % everywhere (largest difference: g, 1.4 % at ss_hot):
+
+| corner | g, model / loop | c1, model / loop | l1, model / loop | l2, model / loop |
+|---|---|---|---|---|
+| tt (G 49) | 1.530 / 1.510 | 0.999 / 0.989 | 0.998 / 0.989 | 1.001 / 0.999 |
+| ss_hot (G 51) | 1.530 / 1.509 | 0.985 / 0.984 | 0.985 / 0.985 | 1.004 / 1.003 |
+| ss_cold (G 49) | 1.358 / 1.367 | 0.989 / 0.985 | 0.949 / 0.954 | 1.004 / 1.005 |
+| ff_cold (G 49) | 1.531 / 1.517 | 0.996 / 0.989 | 0.996 / 0.989 | 1.000 / 1.000 |
+
+The model's terms are those of the ``testmode`` bench (nominal sample), scaled to the loop's G at
+ss_hot, and the loop's are those of the ``loop`` bench, both in the same `make test`.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
@@ -130,22 +176,34 @@ fs/2pi acos((2 - c2 g)/2) and D[2] changes sign twice a period. The count over 1
 2 f0 1024/fs, 205 at the 5 MHz codes. Every top plate switches in test mode as in use, so the
 first integrator's feedback factor, and with it its settling error, is the same in both modes.
 
-With the first integrator extracted (`ring` bench in `make test`), the ring at G = 49 and
-C2 = 2 gives 25 sign changes of D[2] over 128 clocks at tt against 25.6 expected, and the
-frequency fitted to x1 over 64 clocks is 4.998 MHz at tt, 4.900 at ss_hot, 4.808 at ss_cold
-and 5.000 at ff_cold against 5.006 MHz from the codes. Its pole radius is 1.0003 at tt (1.36
-times the start after 1028 clocks), 0.9994 at ss_hot, 0.9995 at ff_cold and 0.9925 at
-ss_cold. The 1024-clock count (`make testmode`) takes over two hours
-on one thread and has not been run to the end.
+The ``testmode`` bench rings the transistors at G = 49 and C2 = 2 with the first integrator
+extracted, and the model at the same codes, and fits both over the 64 clocks after the kick.
+
+| corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
+|---|---|---|---|---|---|---|
+| tt | 4.9982 MHz | 1.00030 | 1.36 | 4.9940 MHz | 1.00035 | 0.084 % |
+| ss_hot | 4.9002 MHz | 0.99940 | 0.54 | 4.8955 MHz | 0.99905 | 0.097 % |
+| ss_cold | 4.8081 MHz | 0.99253 | 0.00045 | 4.7898 MHz | 0.98770 | 0.379 % |
+| ff_cold | 4.9999 MHz | 0.99954 | 0.62 | 4.9964 MHz | 0.99939 | 0.071 % |
+
+At tt the transistor ring gives 25 sign changes of D[2] over 128 clocks against 25.6 expected.
+The 1024-clock count (`make testmode`) takes over two hours on one thread and has not been run
+to the end.
 
 ## Known limitations
 
+- At ss_cold the g bank's reset in p1 runs with a 2.5 ns time constant and leaves about 4 % of
+  the previous clock's x2 on its plates. The test-mode ring decays (radius 0.9925), every
+  calibration ends in ERROR, and the normal-mode notch lies 260 kHz low. The fix is inside the
+  drawn first integrator and must land together with the next item.
 - The first integrator leaves 0.35 to 0.43 % of a 0.5 V step at the end of p2 on the extracted
   cell, against the 0.15 % that the ring needs, and at the crossed corners with fast or skewed
   transistors it takes 9.25 to 9.48 ns to settle to 0.5 %.
+- At ss_hot the g bank reads 4 to 5 % short and x1 loses 1.5 % a clock in normal mode, so the
+  10 MHz calibration needs G = 61 to 62 and the model's SNDR at 10 MHz falls to 57.2 dB in the
+  worst sample.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
-- The test-mode ring grows 0.03 % a clock at tt and decays 0.75 % a clock at ss_cold, where g
-  reads 13.7 % low in the whole-loop fit.
 - The output common modes settle up to 14 mV above VCM on x1 and 24 mV below on x2.
-- A 300-clock whole-loop run takes 30 to 33 minutes on one thread on the schematic, against 20.
+- The model's noise is a hand kT/C estimate, not a .noise analysis, and its output swing is an
+  assumed 1 FS.
