@@ -186,7 +186,7 @@ module calibrator (
               state   <= FINISH;
               failing <= 1'b1;
               clear   <= 1'b1;
-              g       <= kept;
+              g       <= (kept == 6'd0) ? 6'd1 : kept;  // G = 0 would not ring
             end else begin
               state   <= CLEARING;
               retried <= 1'b1;

@@ -85,7 +85,7 @@ def search_rule(measures, target, problems):
             problems.append(f"reading {index} at G = {code} where the search is at G = {kept | probe}")
         if since >= targets.DEAD:
             if retried:
-                return 0, 1, kept
+                return 0, 1, kept or 1
             retried = True
             continue
         retried = False
@@ -210,6 +210,8 @@ def cases():
            "tb": {"dead_first": 3, "dead_count": 1, "dead_clock": 900}, "expect": "tuned", "kicks": 7}
     yield {"name": "dead_twice", "mhz": 5.0, "c2": 2, "tb": {"dead_first": 2, "dead_count": 2},
            "expect": "error", "kicks": 4}
+    yield {"name": "dead_twice_first_trial", "mhz": 5.0, "c2": 2, "tb": {"dead_first": 0, "dead_count": 2},
+           "expect": "error", "g": 1, "kicks": 2}
     yield {"name": "decaying_ring", "mhz": 5.0, "c2": 2, "expect": "error", "kicks": 2,
            "terms": {"l1": 0.995, "l1_test": 0.995, "l2": 0.995, "threshold2_test": 0.01}}
     yield {"name": "out_of_reach_63", "mhz": 10.6, "c2": 6, "expect": "error", "g": 63, "kicks": 6}

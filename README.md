@@ -78,7 +78,7 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 | comparator_offset (30 samples), ota1_offset, ota2_offset (8 samples) | at most 5 mV sigma | 2.80, 0.90 and 1.50 mV (met) | transistors, tt |
 | Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | transistors, tt |
 | g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | transistors, tt |
-| calibrator_bench, calibrator_reset | no failure, no unknown output | 0 failures over 28 cases, 0 unknown outputs (met) | RTL around the model |
+| calibrator_bench, calibrator_reset | no failure, no unknown output | 0 failures over 29 cases, 0 unknown outputs (met) | RTL around the model |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, none | 2.34 ns, 0.09 ns, 0 violations (met) | routed calibrator, sky130hd |
 
 The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit

@@ -51,8 +51,10 @@ asserts CLEAR for 4 clocks and KICK for 1, waits 4 clocks and counts the sign ch
 over 1024 clocks. The count is resolved to a quarter from the clocks before the first and after
 the last sign change, and the bit is kept when that reading is at most twice the target. A window
 with no sign change in its last 32 clocks is a dead ring. It is repeated once, and a second dead
-ring ends the search with ERROR. G and G + 1 are then compared and the closer is kept; G is never
-measured past 63. A2 follows from G and C2 by a 15-entry table, the integrators are cleared, TEST
+ring ends the search with ERROR, with G at the bits kept so far (1 where none was kept, since
+G = 0 would not ring). After the last bit, G and G + 1 are compared and the closer is kept.
+G is never measured past 63, and a target more than three counts (73 kHz) above the reading at
+63 ends in ERROR. A2 follows from G and C2 by a 15-entry table, the integrators are cleared, TEST
 is released and DONE is raised. A search takes about 6,344 clocks (127 us) without repeats.
 
 | port | direction | function |
