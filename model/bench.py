@@ -55,10 +55,21 @@ def model_bench(settings):
     figure("ring_test_mhz", test_hz / 1e6)
     figure("notch_normal_49_mhz", normal_hz / 1e6)
 
-    # NOISE ESTIMATE
-    figure("noise_x1_estimate_ufs", values["n1_rms"] * 1e6)
-    figure("noise_x2_estimate_ufs", values["n2_rms"] * 1e6)
-    figure("swing_estimate_fs", values["x1_swing"])
+    # NOISE ESTIMATE AND SWING
+    # Per-clock steps at x1 and x2 from .noise runs and kT/C, in FS rms; the
+    # in-band figures are input referred over 200 kHz at OSR 125.
+    parts = info["noise"]
+    figure("noise_temperature_c", parts["kelvin"] - 273.15)
+    for stage in (1, 2):
+        figure(f"noise_x{stage}_ktc_estimate_ufs", parts[f"x{stage}_ktc"] * 1e6)
+        figure(f"noise_x{stage}_ota_estimate_ufs", parts[f"x{stage}_ota"] * 1e6)
+        figure(f"noise_x{stage}_estimate_ufs", values[f"n{stage}_rms"] * 1e6)
+        figure(f"ota{stage}_input_noise_5mhz_nv", parts[f"ota{stage}_density"] * 1e9)
+    figure("noise_in_band_ktc_estimate_uv", parts["in_band_ktc"] * 1e6)
+    figure("noise_in_band_estimate_uv", parts["in_band"] * 1e6)
+    for stage in (1, 2):
+        figure(f"x{stage}_swing_fs", values[f"x{stage}_swing"])
+        figure(f"ota{stage}_ramp_gain_db", 20.0 * np.log10(parts[f"ota{stage}_ramp_gain"]))
 
     # NOTCH BEFORE AND AFTER CALIBRATION
     calibrated = {}

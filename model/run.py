@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from measure.spectrum import coherent_bin, sndr_db
-from model import equations, terms
+from model import equations, noise, terms
 from model.blocks import ROOT, run_blocks, run_measured
 from model.targets import target_half_counts
 
@@ -22,6 +22,8 @@ DECKS = {
     "summer": "benches/blocks/summer.sp",
     "comparators": "benches/blocks/comparators.sp",
     "resonator": "benches/blocks/resonator.sp",
+    "noise": "benches/blocks/noise.sp",
+    "swing": "benches/blocks/swing.sp",
 }
 
 # BAND PLAN
@@ -30,21 +32,6 @@ BAND_PLAN = {2: (1, 16, 31), 5: (2, 49, 20), 10: (6, 59, -4)}
 BAND_HZ = 200e3
 SPECTRUM_POINTS = 65536
 INPUT_LEVEL = 0.5
-
-# NOISE ESTIMATE
-# kT/C of every branch that samples onto each integrator, both sides of the
-# differential pair, at the corner's temperature, from the nominal
-# capacitances (Ci1 = Cs1 = 0.5 pF, DAC 0.5 pF, g bank g x 0.5 pF, Ci2 0.4 pF).
-# It is a hand estimate: no .noise run feeds it yet, and the OTAs' own noise
-# is left out.
-BOLTZMANN = 1.380649e-23
-CI1_F = 0.5e-12
-CI2_F = 0.4e-12
-
-# OUTPUT SWING
-# Not simulated yet, and taken as 1 FS (0.5 V a side from vcm).
-SWING_ESTIMATE_FS = 1.0
-
 
 class ModelError(Exception):
     """A model run that cannot give its figures."""
@@ -58,7 +45,6 @@ def signoff_settings():
             raise ModelError(f"{name} is not set; run this inside a signoff command bench")
         settings[name] = value
     settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    settings["SIGNOFF_TEMP"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
     return settings
 
 
@@ -77,14 +63,32 @@ def model_binary():
     return BINARY
 
 
-def noise_terms(temperature_c, g, c2):
-    """Per-clock noise at x1 and x2 in FS rms (kT/C estimate)."""
-    kelvin = temperature_c + 273.15
-    kt = BOLTZMANN * kelvin
-    # each branch: sampled and then integrated, two sides
-    x1_variance = 2.0 * 2.0 * kt * (CI1_F + CI1_F + g * CI1_F) / CI1_F ** 2
-    x2_variance = 2.0 * 2.0 * kt * (c2 * CI2_F) / CI2_F ** 2
-    return math.sqrt(x1_variance), math.sqrt(x2_variance)
+def noise_swing_terms(noise_folder, swing_folder, header, values, g_static):
+    """Per-clock noise at x1 and x2 in FS rms (a .noise estimate: kT/C of
+    the simulated ratios and the OTAs' sampled noise) and both output
+    swings, with their parts."""
+    kelvin = noise.header_temperature(header) + 273.15
+    c2 = values["c2_1"]
+    g = g_static * values["g_scale_normal"]
+    dac_total = sum(values[f"dac{k}"] for k in range(4))
+    ktc1, ktc2 = noise.ktc_variances(kelvin, values["c1"], dac_total, g, c2)
+    parts = {"kelvin": kelvin}
+    for stage, name, ktc in ((1, "fe", ktc1), (2, "be", ktc2)):
+        frequency, density_in, density_out = noise.read_spectrum(os.path.join(noise_folder, f"noise_{name}.txt"))
+        ota, floor = noise.sampled_ota_noise(frequency, density_in, density_out)
+        parts[f"x{stage}_ktc"] = math.sqrt(ktc) / noise.FULL_SCALE_V
+        parts[f"x{stage}_ota"] = ota / noise.FULL_SCALE_V
+        parts[f"ota{stage}_density"] = floor
+        parts[f"n{stage}"] = math.sqrt(ktc + ota ** 2) / noise.FULL_SCALE_V
+    parts["in_band_ktc"] = noise.in_band_input(parts["x1_ktc"], parts["x2_ktc"], values["c1"], g)
+    parts["in_band"] = noise.in_band_input(parts["n1"], parts["n2"], values["c1"], g)
+
+    table = noise.read_table(os.path.join(swing_folder, "swing.txt"), 5, 5)
+    for stage in (1, 2):
+        swing, gain = noise.output_swing(table[:, 2 * stage - 1], table[:, 2 * stage])
+        parts[f"x{stage}_swing"] = swing
+        parts[f"ota{stage}_ramp_gain"] = gain
+    return parts
 
 
 def build_parameters(settings, folder, workers=1):
@@ -118,13 +122,14 @@ def build_parameters(settings, folder, workers=1):
     values["l2"] = ring["l2"]
     values["e1_test"] = ring["e1_test"]
     values["e1_normal"] = loop["e1_normal"]
-    values["x1_swing"] = SWING_ESTIMATE_FS
-    values["x2_swing"] = SWING_ESTIMATE_FS
-    n1, n2 = noise_terms(settings["SIGNOFF_TEMP"], g_static, 0.25)
-    values["n1_rms"] = n1
-    values["n2_rms"] = n2
+    parts = noise_swing_terms(results["noise"]["folder"], results["swing"]["folder"], settings["SIGNOFF_HEADER"],
+                              values, g_static)
+    values["x1_swing"] = parts["x1_swing"]
+    values["x2_swing"] = parts["x2_swing"]
+    values["n1_rms"] = parts["n1"]
+    values["n2_rms"] = parts["n2"]
     info = {"ring": ring, "loop": loop, "block_cpu_s": cpu, "block_wall_s": time.time() - started,
-            "g_static": g_static}
+            "g_static": g_static, "noise": parts}
     return values, info
 
 

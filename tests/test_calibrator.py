@@ -70,7 +70,8 @@ def test_search_rule_keeps_and_chooses():
 def test_search_rule_dead_rings():
     live = (32, 1, 0, 0, 0)
     dead = (32, 0, 0, targets.DEAD, 0)
-    assert search_rule([dead, dead], 410, []) == (0, 1, 0)
+    # G = 0 would not ring, so a first trial dead twice leaves G = 1
+    assert search_rule([dead, dead], 410, []) == (0, 1, 1)
     problems = []
     search_rule([dead, live], 410, problems)
     assert problems == []

@@ -1,11 +1,12 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 from measure.spectrum import coherent_bin, sndr_db
 from measure.waveform import MeasureError
-from model import equations, terms
+from model import equations, noise, terms
 from model import targets
 
 CLOCK = equations.CLOCK_HZ
@@ -180,3 +181,51 @@ def test_block_decks_take_every_leaf_cell_from_the_netlist():
         assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
         assert "spice/integrator_fe.spice" not in text
         assert "spice/comparator.spice" not in text
+
+
+# NOISE ESTIMATE AND SWING
+
+def test_white_density_through_a_single_pole_gives_its_rms():
+    frequency = np.logspace(4, 10, 61)
+    density_in = np.full_like(frequency, 4e-9)
+    density_out = density_in * 5.0 / np.sqrt(1.0 + (frequency / 1e8) ** 2)
+    rms, floor = noise.sampled_ota_noise(frequency, density_in, density_out)
+    assert floor == pytest.approx(4e-9, rel=1e-9)
+    assert rms == pytest.approx(4e-9 * 5.0 * math.sqrt(math.pi / 2 * 1e8), rel=0.02)
+
+
+def test_ktc_of_cs1_and_c2_bank_give_the_planned_in_band_figures():
+    x1, _ = noise.ktc_variances(358.15, 1.0, 0.0, 0.0, 0.0)
+    assert noise.in_band_input(math.sqrt(x1), 0.0, 1.0, 49 / 32) == pytest.approx(17.8e-6, rel=0.01)
+    _, x2 = noise.ktc_variances(358.15, 0.0, 0.0, 0.0, 0.25)
+    assert noise.in_band_input(0.0, math.sqrt(x2), 1.0, 49 / 32) == pytest.approx(24.6e-6, rel=0.01)
+
+
+def test_noise_spectrum_must_be_whole_and_positive():
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    for name in ("noise_garbled.txt", "noise_negative.txt", "empty.txt", "missing_noise.txt"):
+        with pytest.raises(MeasureError):
+            noise.read_spectrum(os.path.join(cases, name))
+
+
+def test_swing_of_a_tanh_stage_is_where_its_gain_halves():
+    gate = np.linspace(0.0, 0.004, 400)
+    output = -1.2 * np.tanh(2000.0 * gate / 1.2)
+    swing, gain = noise.output_swing(output, gate)
+    assert gain == pytest.approx(2000.0, rel=0.05)
+    assert swing == pytest.approx(1.2 * math.sqrt(0.5), rel=0.02)
+
+
+def test_swing_needs_a_ramp_past_the_range():
+    gate = np.linspace(0.0, 0.0005, 100)
+    with pytest.raises(MeasureError):
+        noise.output_swing(-1.2 * np.tanh(2000.0 * gate / 1.2), gate)
+
+
+def test_header_must_set_a_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.temp -40\n.param vdd=1.8\n")
+    assert noise.header_temperature(str(header)) == -40.0
+    header.write_text("* ss_cold\n.param vdd=1.8\n")
+    with pytest.raises(MeasureError):
+        noise.header_temperature(str(header))

@@ -1,13 +1,11 @@
-OTA noise and output swing of both integrators, phases held at DC
+OTA noise of both integrators in their integrating phases, phases held at DC
 * The resonator is built from its cells as in the OTA loop-gain deck, with
 * every phase line held at DC, at the 5 MHz codes. Each integrator's OTA-input
 * pin pair carries a probe source between its summing nodes and its gates.
-* The noise runs put the first integrator in p2 and the second in p1, each
-* integrating, and write the input density referred to the probe with the
-* output density at x1 or x2. The swing run sweeps both probes together over
-* the operating point, with each OTA in unity feedback through its 1 GH
-* inductor, and writes the output and the gate voltage of each. The inductors
-* and the clamped common-mode servo only set the operating point.
+* The first integrator is put in p2 and the second in p1, each integrating,
+* and each run writes the input density referred to the probe with the output
+* density at x1 or x2. The 1 GH inductors and the clamped common-mode servo
+* only set the operating point.
 
 .include spice/integrator_fe.spice
 .include spice/integrator_be.spice
@@ -70,7 +68,10 @@ eprobe1n g1n s1n sweep 0 -0.5
 ldc1p x1p s1p 1e9
 ldc1n x1n s1n 1e9
 ecm1 cm1 0 value={max(0.3, min(1.2, v(vbn) + 5*((v(x1p)+v(x1n))/2 - 0.9)))}
+* the common-mode line of the drawn OTA has no hierarchy in its name, so
+* the servo reaches both spellings and one of them is left open
 lcm1 cm1 xfe.xota.cmfb 1e9
+lcm1x cm1 xfe.xota_cmfb 1e9
 
 * SECOND INTEGRATOR
 xbe x1p x1n s2p s2n g2p g2n x2p x2n vcm low low high low low
@@ -100,7 +101,7 @@ cw_yn yn 0 10f
 xquantizer yp yn vrefp vrefn low qp3 qp2 qp1 qp0 qn3 qn2 qn1 qn0 d3 d2 d1 d0 lat done vdd 0 quantizer
 
 * SOLVER
-* KLU breaks .noise, so the sparse solver stays.
+* KLU breaks .noise, so the sparse solver is named.
 .option sparse
 
 .control
@@ -109,20 +110,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* OUTPUT SWING
-dc vsweep -1.6 1.6 0.02
-let x1 = v(x1p) - v(x1n)
-let x2 = v(x2p) - v(x2n)
-let gate1 = v(g1p) - v(g1n)
-let gate2 = v(g2p) - v(g2n)
-wrdata swing.txt x1 gate1 x2 gate2
-
-* FIRST INTEGRATOR NOISE, INTEGRATING IN P2
+* FIRST INTEGRATOR, INTEGRATING IN P2
 noise v(x1p, x1n) vprobe1p dec 10 10k 10g
 setplot noise1
 wrdata noise_fe.txt inoise_spectrum onoise_spectrum
 
-* SECOND INTEGRATOR NOISE, INTEGRATING IN P1
+* SECOND INTEGRATOR, INTEGRATING IN P1
 alterparam ph2=0
 reset
 noise v(x2p, x2n) vprobe2p dec 10 10k 10g
