@@ -50,8 +50,9 @@ listed in ``signoff/pending`` until it lands.
        SNR is 75.6 dB, not 78 dB.
      - costs margin
      - Budget corrected. The model injects noise at x1 and x2 separately.
-     - ``model`` bench, which injects noise at x1 and x2 separately. The noise is still a hand
-       kT/C estimate, not a .noise run (listed as noise_estimate).
+     - ``model`` bench, which injects noise at x1 and x2 separately, sized from a .noise run of
+       each integrator in its integrating phase and kT/C at the corner's temperature, stated as
+       an estimate (79 uVrms in-band at tt, 38 uV of it kT/C against the plan's 41.5 at 85 C).
    * - R4
      - Taking Cs1 and the DAC off the summing node in test mode changes beta, so settling error
        becomes a gain error on g in use only and moves the 10 MHz notch by 29 kHz.
@@ -285,19 +286,19 @@ listed in ``signoff/pending`` until it lands.
      - CI over 120 minutes
      - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
        at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
-     - CPU-minutes of the clean-clone CI, below: 233 in the last one.
+     - CPU-minutes of the clean-clone CI, below: 257 in the last one.
 
 Timed runs
 ----------
 
 These are benchmarks, not timed tests.
 
-The last ``.ci/run`` on a clean clone of the revision that added the model and the calibrator
-took 32.7 minutes on eight cores with nothing else running, and 233 CPU-minutes (user and system
-time of the whole run, pytest, the layout, the model build and the flow included), against the
-400-minute budget. Its ``make test`` took 1946 s. The share of each bench below is the wall
-time of its run folders, each a single-threaded run while eight ran at once, summed over its
-corners and samples:
+The last ``.ci/run`` on a clean clone of the revision that added the model, its .noise-sized
+noise and the calibrator took 35.5 minutes on eight cores with nothing else running, and 257
+CPU-minutes (user and system time of the whole run, pytest, the layout, the model build and the
+flow included), against the 400-minute budget. Its ``make test`` took 2111 s. The share of each
+bench below is the wall time of its run folders, each a single-threaded run while eight ran at
+once, summed over its corners and samples:
 
 .. list-table::
    :header-rows: 1
@@ -305,37 +306,38 @@ corners and samples:
    * - bench
      - runs
      - minutes
-   * - ``loop`` (2.1 to 2.4 minutes of block simulations and calibration, then 13.3 to 16.1
+   * - ``loop`` (2.5 to 2.8 minutes of block simulations and calibration, then 13.3 to 16.1
        minutes of the 300-clock run)
      - 4
-     - 67.5
-   * - ``model`` (24 samples and the tt run of model_g_test)
+     - 68.5
+   * - ``model`` (24 samples and the tt run of model_g_test; 130 to 186 s of block simulations
+       a run, over the 3-minute aim at ff_cold)
      - 25
-     - 55.1
+     - 63.5
    * - ``cmfb``
      - 4
-     - 30.0
+     - 37.1
    * - ``testmode`` (141 clocks at tt, 77 elsewhere, with the model's ring)
      - 4
-     - 26.2
+     - 27.3
    * - ``quantizer``
      - 4
-     - 17.8
+     - 19.2
    * - ``settle``
      - 4
-     - 13.4
+     - 15.1
    * - mismatch decks (``mismatch_fe``, ``mismatch_comparator``, ``mismatch_summer``,
        ``mismatch_be``)
      - 54
-     - 14.1
+     - 13.8
    * - ``flow`` (two cores)
      - 1
-     - 3.0
+     - 3.4
    * - ``ota``, ``summer``, ``calibrator``
      - 6
-     - 3.9
+     - 4.3
 
-The three planted faults of the models configuration took 150 s, the first integrator's own
+The three planted faults of the models configuration took 149 s, the first integrator's own
 configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier
 sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maximum step). Those
 runs shared the cores with other simulations and this one did not. The earlier revision was not

@@ -196,8 +196,7 @@ Calibrator and model
 
 - **Setup slack of 0.48 ns on the calibrator.** The first RTL decided on a reading in the same
   clock that latched it, a 19.6 ns path at the flow's slow corner. The reading now has a clock
-  of its own, which gave 3.61 ns of setup slack at the slow corner (2.34 ns with the present
-  A2 table).
+  of its own, which gave 3.61 ns of setup slack at the slow corner (2.78 ns with the present RTL).
 - **Bit kept on the plain count.** Keeping a g bit when twice the count was at most the target
   picked G = 44 at 3.3 MHz (23 kHz off) where 43 is 15 kHz off, because a code whose count
   equals the target can still lie above it. Bits are now kept on the reading resolved to a
@@ -227,6 +226,16 @@ Calibrator and model
   at 0.995 and costs the 10 MHz SNDR 1 to 5 dB in samples 4 to 6 (57.2 to 61.4 dB). The whole
   loop fit at ss_hot agrees (l1 0.985). The cause is not separated yet. The resets of the g bank
   and the DAC, which lose charge at ss_cold (see Timing and banks), are the first suspects.
+- **Dead ring read as a live one under noise.** At ss_cold the model's test-mode ring decays
+  (radius 0.987), and with the hand noise estimate every calibration there ended in ERROR, as
+  the dead-ring rule intends. With the noise sized from .noise (480 uFS a clock at x1 at
+  ss_cold) D[2] keeps changing sign on the noise after the ring has died, so the window never
+  has 32 quiet clocks, and the 2 MHz calibration ends DONE at G = 28, 512.5 kHz off, at the
+  nominal sample. Runs of the model alone on that sample's terms showed that the noise alone
+  does it. The cause is the dead ring, whose fix is the g bank's reset (Timing and banks). A
+  rule that only counts sign changes cannot tell a ring from noise, so we also record it against
+  the calibrator: a count that is far from both neighbours' readings, or a second window that
+  disagrees, would flag it. Neither is built.
 
 Layout of the first integrator
 ------------------------------

@@ -60,12 +60,12 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 | loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.740 (ss_cold) to 4.993 MHz (tt) (met) | transistors, all four |
 | loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | 1.36 % tt, 1.66 % ff_cold; **5.34 % ss_hot (g 4 to 5 % short, absorbed by the calibration), 10.7 % ss_cold (g 1.367 against 1.531)** | transistors, all four |
 | dead_time_short, dead_time_long | 0.3 to 0.6 ns | 0.326 ns ff_cold to 0.558 ns ss_hot (met) | transistors, all four |
-| model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.084 % tt, 0.097 ss_hot, 0.379 ss_cold, 0.071 ff_cold (met) | both, all four |
+| model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.080 % tt, 0.106 ss_hot, 0.379 ss_cold, 0.066 ff_cold (met) | both, all four |
 | ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.36 tt, 0.54 ss_hot, 0.62 ff_cold; **0.00045 ss_cold** | transistors, all four |
 | testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | transistors, tt |
 | notch_error_2mhz, _5mhz, _10mhz: notch after calibration | within 75 kHz | worst 4.3, 12.9, 20.9 kHz tt; 34.5, 54.5, **82.7** ss_hot; 12.2, 28.3, 46.2 ff_cold; **ERROR at ss_cold** | model, 6 samples a corner |
-| sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 68.3 dB tt, 64.2 ss_hot, 67.6 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |
-| sndr_10mhz: the same at 10 MHz | at least 62 dB | 63.5 dB tt, 63.6 ff_cold worst; **57.2 ss_hot, no figure at ss_cold** | model, 6 samples a corner |
+| sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 67.3 dB tt, 62.5 ss_hot, 66.6 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |
+| sndr_10mhz: the same at 10 MHz | at least 62 dB | 62.6 dB tt, 63.0 ff_cold worst; **57.0 ss_hot, no figure at ss_cold** | model, 6 samples a corner |
 | calibrated_g_10mhz | at most 61 | 59 tt and ff_cold; **62 at ss_hot, ERROR at ss_cold** | model, 6 samples a corner |
 | model_g_test: test-mode g at G = 49 | within 2 % | -0.49 % (met) | model, tt |
 | ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | transistors, all four |
@@ -79,11 +79,12 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 | Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | transistors, tt |
 | g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | transistors, tt |
 | calibrator_bench, calibrator_reset | no failure, no unknown output | 0 failures over 29 cases, 0 unknown outputs (met) | RTL around the model |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, none | 2.34 ns, 0.09 ns, 0 violations (met) | routed calibrator, sky130hd |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, none | 2.78 ns, 0.084 ns, 0 violations (met) | routed calibrator, sky130hd |
 
 The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit
 4's plates tied to bit 3 in the drawn array, and a hold switch on the wrong plate in the layout)
-are all caught. That `make test` took 32.7 minutes on eight cores and 233 CPU-minutes.
+are all caught. That `.ci/run` took 35.5 minutes on eight cores and 257 CPU-minutes. The model's
+noise is a .noise estimate (79 uVrms in-band at tt, input referred), stated as such.
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
 OTA gain row on the extracted cell, and its planted layout fault is caught.

@@ -69,7 +69,7 @@ is released and DONE is raised. A search takes about 6,344 clocks (127 us) witho
 | done, error | output | DONE after a search that ended on a code; ERROR after two dead rings or a target out of reach |
 
 The flow (`make flow`, the stock OpenROAD flow on sky130hd at 50 MHz with a 5 % derate) gives
-2.34 ns of setup slack at ss_n40C_1v60, 0.09 ns of hold slack at ff_n40C_1v95 and no routing
+2.78 ns of setup slack at ss_n40C_1v60, 0.084 ns of hold slack at ff_n40C_1v95 and no routing
 violation, in the `flow` bench of one clean-clone `make test`.
 
 ## Calibration targets
@@ -101,8 +101,18 @@ extracted: the capacitor ratios as charge moved in the real phases (`benches/blo
 `benches/mismatch_be.sp`, `benches/blocks/summer.sp`), the four comparator offsets
 (`benches/blocks/comparators.sp`), and l1, l2, e1 and g in each mode from 22 clocks of the whole
 modulator (`benches/blocks/resonator.sp`), fitted at the phase ends. The radius and frequency
-follow from these terms. The noise at x1 and x2 is a hand kT/C estimate, not a .noise run, and
-the output swing is an assumed 1 FS. The block simulations take about 2 CPU-minutes a run.
+follow from these terms.
+
+The noise injected at x1 and x2 each clock is a .noise estimate, since ngspice has no periodic
+noise analysis (`benches/blocks/noise.sp`). Each integrator is held in its integrating phase at
+DC, the OTA's input density at 5 MHz is taken as white and integrated through the closed loop's
+gain to the output, and kT/C of the branches that sample onto each integrator is added at the
+corner's temperature from the simulated ratios at G = 49 and C2 = 2. At tt this gives 600 uFS a
+clock at x1 and 262 uFS at x2, or 79 uVrms in-band referred to the input, 38 uV of it kT/C.
+Flicker noise is left out. The clip level of each integrator is the differential output at which
+its OTA's incremental gain has fallen to half, from a ramp driven through the capacitive
+feedback (`benches/blocks/swing.sp`): 0.81 FS on x1 and 0.78 FS on x2 at tt. The block
+simulations take about 2.5 CPU-minutes a run.
 
 ## Calibration on the model
 
@@ -124,16 +134,17 @@ ss_hot the g bank reads about 4 % short and the calibration takes G up by 1 to 3
 the test-mode ring decays (model radius 0.986 to 0.987) and every window is a dead ring, so each
 calibration ends in ERROR. That corner, and ss_hot sample 5 at 10 MHz (82.7 kHz), miss the limit.
 
-SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 68.3 to
-69.2 dB at 5 MHz and 63.5 to 68.4 dB at 10 MHz at tt, 64.2 to 65.9 and 57.2 to 64.5 dB at ss_hot,
-and 67.6 to 69.3 and 63.6 to 66.2 dB at ff_cold. The noise in these runs is a hand kT/C estimate
-(342 uFS a clock at x1 at tt), not a .noise analysis.
+SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 67.3 to
+68.9 dB at 5 MHz and 62.6 to 66.3 dB at 10 MHz at tt, 62.5 to 65.3 and 57.0 to 63.6 dB at ss_hot,
+and 66.6 to 67.9 and 63.0 to 66.3 dB at ff_cold. The noise in these runs is the .noise estimate
+of the Model section (595 to 614 uFS a clock at x1 at tt), not a periodic noise analysis.
 
 ![Model spectrum at tt, calibrated 5 MHz notch](model_spectrum_tt.png)
 
 The spectrum is the 65,536-clock run of the model at tt with the terms of the nominal sample
 (`make run`, which calls `signoff sim signoff/modulator.toml model --corner tt --samples 0` and
-`python3 -m model.plot`). It gives 69.3 dB of SNDR in the 200 kHz band.
+`python3 -m model.plot`). It gives 67.6 dB of SNDR in the 200 kHz band, and 65.8 dB at the
+calibrated 10 MHz notch.
 
 ## Performance
 
@@ -183,10 +194,10 @@ extracted, and the model at the same codes, and fits both over the 64 clocks aft
 
 | corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
 |---|---|---|---|---|---|---|
-| tt | 4.9982 MHz | 1.00030 | 1.36 | 4.9940 MHz | 1.00035 | 0.084 % |
-| ss_hot | 4.9002 MHz | 0.99940 | 0.54 | 4.8955 MHz | 0.99905 | 0.097 % |
-| ss_cold | 4.8081 MHz | 0.99253 | 0.00045 | 4.7898 MHz | 0.98770 | 0.379 % |
-| ff_cold | 4.9999 MHz | 0.99954 | 0.62 | 4.9964 MHz | 0.99939 | 0.071 % |
+| tt | 4.9982 MHz | 1.00030 | 1.36 | 4.9942 MHz | 1.00029 | 0.080 % |
+| ss_hot | 4.9002 MHz | 0.99940 | 0.54 | 4.8950 MHz | 0.99893 | 0.106 % |
+| ss_cold | 4.8081 MHz | 0.99253 | 0.00045 | 4.7898 MHz | 0.98762 | 0.379 % |
+| ff_cold | 4.9999 MHz | 0.99954 | 0.62 | 4.9966 MHz | 0.99934 | 0.066 % |
 
 At tt the transistor ring gives 25 sign changes of D[2] over 128 clocks against 25.6 expected.
 The 1024-clock count (`make testmode`) takes over two hours on one thread and has not been run
@@ -202,10 +213,10 @@ to the end.
   cell, against the 0.15 % that the ring needs, and at the crossed corners with fast or skewed
   transistors it takes 9.25 to 9.48 ns to settle to 0.5 %.
 - At ss_hot the g bank reads 4 to 5 % short and x1 loses 1.5 % a clock in normal mode, so the
-  10 MHz calibration needs G = 61 to 62 and the model's SNDR at 10 MHz falls to 57.2 dB in the
-  worst sample.
+  10 MHz calibration needs G = 61 to 62 and the model's SNDR at 10 MHz falls to 57.0 dB in the
+  worst sample. The OTAs' clip level there is 0.56 to 0.61 FS, against about 0.8 FS at tt.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
 - The output common modes settle up to 14 mV above VCM on x1 and 24 mV below on x2.
-- The model's noise is a hand kT/C estimate, not a .noise analysis, and its output swing is an
-  assumed 1 FS.
+- The model's noise is a .noise estimate without flicker noise, since ngspice has no periodic
+  noise analysis.
