@@ -1,4 +1,7 @@
 first integrator capacitor ratios and OTA offset through the real cells
+* The same deck is one of the model's block simulations, so it is kept short:
+* CLEAR holds four clocks, since the OTA's common-mode line starts near its
+* bias as in the loop.
 
 .include spice/integrator_fe.spice
 
@@ -55,27 +58,27 @@ rp2db p2db_src p2db 100
 rlat lat_src lat 100
 
 * INPUT U
-* +0.5 V then -0.5 V differential in clocks 12 and 13, from 50 Ohm and 1 pF
+* +0.5 V then -0.5 V differential in clocks 4 and 5, from 50 Ohm and 1 pF
 * of pad a side; changed in mid-p2, so it is still while Cs1 samples it
-vup up_src 0 pwl(0 0.9 1175n 0.9 1175.1n 1.15 1275n 1.15 1275.1n 0.65 1375n 0.65 1375.1n 0.9)
-vun un_src 0 pwl(0 0.9 1175n 0.9 1175.1n 0.65 1275n 0.65 1275.1n 1.15 1375n 1.15 1375.1n 0.9)
+vup up_src 0 pwl(0 0.9 375n 0.9 375.1n 1.15 475n 1.15 475.1n 0.65 575n 0.65 575.1n 0.9)
+vun un_src 0 pwl(0 0.9 375n 0.9 375.1n 0.65 475n 0.65 475.1n 1.15 575n 1.15 575.1n 0.9)
 rup up_src up 50
 run un_src un 50
 cup up 0 1p
 cun un 0 1p
 
 * X2 DRIVE
-* +0.5 V and -0.5 V differential in turn over clocks 14 to 25, from the
+* +0.5 V and -0.5 V differential in turn over clocks 6 to 17, from the
 * second OTA (300 Ohm closed loop) and its route; changed in mid-p1, so it is
 * still while the g bank is driven in p2
-vx2p x2p_src 0 pwl(0 0.9 1425n 0.9 1425.1n 1.15 1525n 1.15 1525.1n 0.65 1625n 0.65 1625.1n 1.15
-+ 1725n 1.15 1725.1n 0.65 1825n 0.65 1825.1n 1.15 1925n 1.15 1925.1n 0.65 2025n 0.65 2025.1n 1.15
-+ 2125n 1.15 2125.1n 0.65 2225n 0.65 2225.1n 1.15 2325n 1.15 2325.1n 0.65 2425n 0.65 2425.1n 1.15
-+ 2525n 1.15 2525.1n 0.65 2625n 0.65 2625.1n 0.9)
-vx2n x2n_src 0 pwl(0 0.9 1425n 0.9 1425.1n 0.65 1525n 0.65 1525.1n 1.15 1625n 1.15 1625.1n 0.65
-+ 1725n 0.65 1725.1n 1.15 1825n 1.15 1825.1n 0.65 1925n 0.65 1925.1n 1.15 2025n 1.15 2025.1n 0.65
-+ 2125n 0.65 2125.1n 1.15 2225n 1.15 2225.1n 0.65 2325n 0.65 2325.1n 1.15 2425n 1.15 2425.1n 0.65
-+ 2525n 0.65 2525.1n 1.15 2625n 1.15 2625.1n 0.9)
+vx2p x2p_src 0 pwl(0 0.9 625n 0.9 625.1n 1.15 725n 1.15 725.1n 0.65 825n 0.65 825.1n 1.15
++ 925n 1.15 925.1n 0.65 1025n 0.65 1025.1n 1.15 1125n 1.15 1125.1n 0.65 1225n 0.65 1225.1n 1.15
++ 1325n 1.15 1325.1n 0.65 1425n 0.65 1425.1n 1.15 1525n 1.15 1525.1n 0.65 1625n 0.65 1625.1n 1.15
++ 1725n 1.15 1725.1n 0.65 1825n 0.65 1825.1n 0.9)
+vx2n x2n_src 0 pwl(0 0.9 625n 0.9 625.1n 0.65 725n 0.65 725.1n 1.15 825n 1.15 825.1n 0.65
++ 925n 0.65 925.1n 1.15 1025n 1.15 1025.1n 0.65 1125n 0.65 1125.1n 1.15 1225n 1.15 1225.1n 0.65
++ 1325n 0.65 1325.1n 1.15 1425n 1.15 1425.1n 0.65 1525n 0.65 1525.1n 1.15 1625n 1.15 1625.1n 0.65
++ 1725n 0.65 1725.1n 1.15 1825n 1.15 1825.1n 0.9)
 rx2p x2p_src x2p 300
 rx2n x2n_src x2n 300
 cx2p x2p 0 30f
@@ -83,21 +86,21 @@ cx2n x2n 0 30f
 
 * CODE PINS
 * One g bit at a time for two clocks, changed in mid-p1 while the bank
-* resets. CLEAR holds the OTA in unity feedback for twelve clocks while the
+* resets. CLEAR holds the OTA in unity feedback for four clocks while the
 * common mode settles, and the differential output then is its offset.
-vg0 g0_src 0 pwl(0 0 1420n 0 1420.1n {vdd} 1620n {vdd} 1620.1n 0)
-vg1 g1_src 0 pwl(0 0 1620n 0 1620.1n {vdd} 1820n {vdd} 1820.1n 0)
-vg2 g2_src 0 pwl(0 0 1820n 0 1820.1n {vdd} 2020n {vdd} 2020.1n 0)
-vg3 g3_src 0 pwl(0 0 2020n 0 2020.1n {vdd} 2220n {vdd} 2220.1n 0)
-vg4 g4_src 0 pwl(0 0 2220n 0 2220.1n {vdd} 2420n {vdd} 2420.1n 0)
-vg5 g5_src 0 pwl(0 0 2420n 0 2420.1n {vdd} 2620n {vdd} 2620.1n 0)
+vg0 g0_src 0 pwl(0 0 620n 0 620.1n {vdd} 820n {vdd} 820.1n 0)
+vg1 g1_src 0 pwl(0 0 820n 0 820.1n {vdd} 1020n {vdd} 1020.1n 0)
+vg2 g2_src 0 pwl(0 0 1020n 0 1020.1n {vdd} 1220n {vdd} 1220.1n 0)
+vg3 g3_src 0 pwl(0 0 1220n 0 1220.1n {vdd} 1420n {vdd} 1420.1n 0)
+vg4 g4_src 0 pwl(0 0 1420n 0 1420.1n {vdd} 1620n {vdd} 1620.1n 0)
+vg5 g5_src 0 pwl(0 0 1620n 0 1620.1n {vdd} 1820n {vdd} 1820.1n 0)
 rg0 g0_src g0 1k
 rg1 g1_src g1 1k
 rg2 g2_src g2 1k
 rg3 g3_src g3 1k
 rg4 g4_src g4 1k
 rg5 g5_src g5 1k
-vclear clear_src 0 pwl(0 {vdd} 1220n {vdd} 1220.1n 0)
+vclear clear_src 0 pwl(0 {vdd} 420n {vdd} 420.1n 0)
 rclear clear_src clear 1k
 vtest test_src 0 0
 rtest test_src test 1k
@@ -108,31 +111,31 @@ rkick kick_src kick 1k
 * Raw comparator outputs for the DAC through 1 kOhm, high from 0.5 ns after
 * p2d rises until 0.9 ns before p2 ends, when the comparators precharge on
 * the clock edge, so the DAC must hold its drive to the end of p2 by itself.
-* Clocks 26 to 33 drive the units as
-*   26: + + - -   27: - + - -   28: + + + -   29: + - + -
-*   30: + - + -   31: + - - -   32: + + - +   33: + + - -
+* Clocks 18 to 25 drive the units as
+*   18: + + - -   19: - + - -   20: + + + -   21: + - + -
+*   22: + - + -   23: + - - -   24: + + - +   25: + + - -
 * (units 3 2 1 0), so each pair flips one unit and x1 stays within 0.5 V.
 .param hi={vdd}
-vdp3 dp3_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2849.9n 0 2850n {hi}
-+ 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi} 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi}
-+ 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0 3249.9n 0 3250n {hi}
-+ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
-vdp2 dp2_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
-+ 2796.7n {hi} 2796.8n 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 3249.9n 0 3250n {hi}
-+ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
-vdp1 dp1_src 0 pwl(0 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi}
-+ 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi} 3096.7n {hi} 3096.8n 0)
-vdp0 dp0_src 0 pwl(0 0 3249.9n 0 3250n {hi} 3296.7n {hi} 3296.8n 0)
-vdn3 dn3_src 0 pwl(0 0 2749.9n 0 2750n {hi} 2796.7n {hi} 2796.8n 0)
-vdn2 dn2_src 0 pwl(0 0 2949.9n 0 2950n {hi} 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi}
-+ 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0)
-vdn1 dn1_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
-+ 2796.7n {hi} 2796.8n 0 3149.9n 0 3150n {hi} 3196.7n {hi} 3196.8n 0 3249.9n 0 3250n {hi}
-+ 3296.7n {hi} 3296.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
-vdn0 dn0_src 0 pwl(0 0 2649.9n 0 2650n {hi} 2696.7n {hi} 2696.8n 0 2749.9n 0 2750n {hi}
-+ 2796.7n {hi} 2796.8n 0 2849.9n 0 2850n {hi} 2896.7n {hi} 2896.8n 0 2949.9n 0 2950n {hi}
-+ 2996.7n {hi} 2996.8n 0 3049.9n 0 3050n {hi} 3096.7n {hi} 3096.8n 0 3149.9n 0 3150n {hi}
-+ 3196.7n {hi} 3196.8n 0 3349.9n 0 3350n {hi} 3396.7n {hi} 3396.8n 0)
+vdp3 dp3_src 0 pwl(0 0 1849.9n 0 1850n {hi} 1896.7n {hi} 1896.8n 0 2049.9n 0 2050n {hi}
++ 2096.7n {hi} 2096.8n 0 2149.9n 0 2150n {hi} 2196.7n {hi} 2196.8n 0 2249.9n 0 2250n {hi}
++ 2296.7n {hi} 2296.8n 0 2349.9n 0 2350n {hi} 2396.7n {hi} 2396.8n 0 2449.9n 0 2450n {hi}
++ 2496.7n {hi} 2496.8n 0 2549.9n 0 2550n {hi} 2596.7n {hi} 2596.8n 0)
+vdp2 dp2_src 0 pwl(0 0 1849.9n 0 1850n {hi} 1896.7n {hi} 1896.8n 0 1949.9n 0 1950n {hi}
++ 1996.7n {hi} 1996.8n 0 2049.9n 0 2050n {hi} 2096.7n {hi} 2096.8n 0 2449.9n 0 2450n {hi}
++ 2496.7n {hi} 2496.8n 0 2549.9n 0 2550n {hi} 2596.7n {hi} 2596.8n 0)
+vdp1 dp1_src 0 pwl(0 0 2049.9n 0 2050n {hi} 2096.7n {hi} 2096.8n 0 2149.9n 0 2150n {hi}
++ 2196.7n {hi} 2196.8n 0 2249.9n 0 2250n {hi} 2296.7n {hi} 2296.8n 0)
+vdp0 dp0_src 0 pwl(0 0 2449.9n 0 2450n {hi} 2496.7n {hi} 2496.8n 0)
+vdn3 dn3_src 0 pwl(0 0 1949.9n 0 1950n {hi} 1996.7n {hi} 1996.8n 0)
+vdn2 dn2_src 0 pwl(0 0 2149.9n 0 2150n {hi} 2196.7n {hi} 2196.8n 0 2249.9n 0 2250n {hi}
++ 2296.7n {hi} 2296.8n 0 2349.9n 0 2350n {hi} 2396.7n {hi} 2396.8n 0)
+vdn1 dn1_src 0 pwl(0 0 1849.9n 0 1850n {hi} 1896.7n {hi} 1896.8n 0 1949.9n 0 1950n {hi}
++ 1996.7n {hi} 1996.8n 0 2349.9n 0 2350n {hi} 2396.7n {hi} 2396.8n 0 2449.9n 0 2450n {hi}
++ 2496.7n {hi} 2496.8n 0 2549.9n 0 2550n {hi} 2596.7n {hi} 2596.8n 0)
+vdn0 dn0_src 0 pwl(0 0 1849.9n 0 1850n {hi} 1896.7n {hi} 1896.8n 0 1949.9n 0 1950n {hi}
++ 1996.7n {hi} 1996.8n 0 2049.9n 0 2050n {hi} 2096.7n {hi} 2096.8n 0 2149.9n 0 2150n {hi}
++ 2196.7n {hi} 2196.8n 0 2249.9n 0 2250n {hi} 2296.7n {hi} 2296.8n 0 2349.9n 0 2350n {hi}
++ 2396.7n {hi} 2396.8n 0 2549.9n 0 2550n {hi} 2596.7n {hi} 2596.8n 0)
 rdp3 dp3_src dp3 1k
 rdp2 dp2_src dp2 1k
 rdp1 dp1_src dp1 1k
@@ -153,17 +156,18 @@ xfe up un x2p x2n sump sumn sump sumn x1p x1n vcm g5 g4 g3 g2 g1 g0 test clear
 cx1p x1p 0 150f
 cx1n x1n 0 150f
 
-.ic v(x1p)=0.9 v(x1n)=0.9
+.ic v(x1p)=0.9 v(x1n)=0.9 v(xfe.xota_cmfb)=0.7
 
 * SOLVER
-* A ratio must resolve 0.01 % of a 16 mV step, far below the default
-* tolerances.
-.option reltol=1e-4 vntol=1e-7 abstol=1e-12
+* A ratio must resolve 0.01 % of a 16 mV step. Against reltol=1e-4,
+* vntol=1e-7 and abstol=1e-12 these tolerances moved the ratios by under
+* 0.01 % and took two thirds of the time.
+.option reltol=3e-4 vntol=1e-6 abstol=1e-11
 
 .control
 set num_threads=1
 save x1p x1n sump sumn up un x2p x2n vrefp vrefn
-tran 0.5n 3450n 0 2n
+tran 0.5n 2650n 0 2n
 let xd = v(x1p) - v(x1n)
 let sd = v(sump) - v(sumn)
 let ud = v(up) - v(un)
@@ -185,28 +189,28 @@ linearize xd sd ud wd rd
 * An undriven DAC unit floats on its 9 fF of bottom plate and counts as 0.07
 * of its 125 fF.
 let cp = 0.4
-let ktot = vector(34)
+let ktot = vector(26)
 let n = 0
-while n < 34
+while n < 26
   let ktot[n] = 0
   let n = n + 1
 end
-let n = 12
-while n < 26
+let n = 4
+while n < 18
   let ktot[n] = 1.09 + 63/32
   let n = n + 1
 end
-let n = 26
-while n < 34
+let n = 18
+while n < 26
   let ktot[n] = 2 + 63/32
   let n = n + 1
 end
 
 * index of the end of p1 (48 ns) and of p2 (97 ns) in the 0.5 ns grid
-let step = vector(34)
-let drive = vector(34)
-let n = 11
-while n < 34
+let step = vector(26)
+let drive = vector(26)
+let n = 3
+while n < 26
   let ia = 200*n + 96
   let ib = 200*n + 194
   let dx = xd[ib] - xd[ia]
@@ -217,20 +221,20 @@ end
 
 * OTA INPUT OFFSET
 * differential output in unity feedback at the end of p1 of clock 11
-let offset_mv = 1e3*xd[200*11 + 96]
+let offset_mv = 1e3*xd[200*3 + 96]
 echo "ota1_offset_mv = $&offset_mv"
 
 * CS1 TO CI1
-let u_a = ud[200*12 + 96]
-let u_b = ud[200*13 + 96]
-let cs1_ci1 = (step[12] - step[13])/(u_a - u_b)
+let u_a = ud[200*4 + 96]
+let u_b = ud[200*5 + 96]
+let cs1_ci1 = (step[4] - step[5])/(u_a - u_b)
 echo "cs1_ci1 = $&cs1_ci1"
 
 * G BITS TO CI1
 let gbit = vector(6)
 let k = 0
 while k < 6
-  let na = 14 + 2*k
+  let na = 6 + 2*k
   let w_a = wd[200*na + 194]
   let w_b = wd[200*(na + 1) + 194]
   let gbit[k] = -(step[na] - step[na + 1])/(w_a - w_b)
@@ -268,18 +272,18 @@ echo "g5_error_lsb = $&g5_error_lsb"
 * plates have left the summing node, for Cs1, each g bit and each DAC unit.
 * The c2 bank has sampled x1 by then, so in the loop this part acts like
 * settling error.
-let late = vector(34)
-let n = 12
-while n < 34
+let late = vector(26)
+let n = 4
+while n < 26
   let late[n] = xd[200*(n + 1) + 96] - xd[200*n + 194]
   let n = n + 1
 end
-let cs1_late_pct = 100*(late[12] - late[13])/(step[12] - step[13])
+let cs1_late_pct = 100*(late[4] - late[5])/(step[4] - step[5])
 echo "cs1_late_pct = $&cs1_late_pct"
 let glate = vector(6)
 let k = 0
 while k < 6
-  let na = 14 + 2*k
+  let na = 6 + 2*k
   let glate[k] = 100*(late[na] - late[na + 1])/(step[na] - step[na + 1])
   let k = k + 1
 end
@@ -298,7 +302,7 @@ echo "g5_late_pct = $&g5_late_pct"
 let dlate = vector(4)
 let k = 0
 while k < 4
-  let na = 26 + 2*(3 - k)
+  let na = 18 + 2*(3 - k)
   let dlate[k] = 100*(late[na] - late[na + 1])/(step[na] - step[na + 1])
   let k = k + 1
 end
@@ -316,7 +320,7 @@ echo "dac3_late_pct = $&dac3_late_pct"
 let dacunit = vector(4)
 let k = 0
 while k < 4
-  let na = 26 + 2*(3 - k)
+  let na = 18 + 2*(3 - k)
   let r_a = rd[200*na + 194]
   let r_b = rd[200*(na + 1) + 194]
   let dacunit[k] = -(step[na] - step[na + 1])/(r_a + r_b)/cs1_ci1

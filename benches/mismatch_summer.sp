@@ -112,8 +112,10 @@ cdn1 dn1 0 6f
 cdn0 dn0 0 6f
 
 * SOLVER
-* The smallest weight moves y by 4.5 mV, which must resolve to 0.01 %.
-.option reltol=1e-4 vntol=1e-7 abstol=1e-12
+* The smallest weight moves y by 4.5 mV. Against reltol=1e-4, vntol=1e-7
+* and abstol=1e-12 these tolerances moved the weights by under 1e-5 and took
+* 14 s where those took 24 s.
+.option reltol=3e-4 vntol=1e-6 abstol=1e-11
 
 .control
 set num_threads=1

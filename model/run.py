@@ -17,9 +17,9 @@ SOURCES = ("model/loop_model.sv", "model/model_top.sv", "rtl/calibrator.sv", "mo
 # Block decks of one model run, each on one thread. They run one after the
 # other by default, so that a bench run takes one core as signoff assumes.
 DECKS = {
-    "ratios_fe": "benches/blocks/ratios_fe.sp",
+    "ratios_fe": "benches/mismatch_fe.sp",
     "mismatch_be": "benches/mismatch_be.sp",
-    "summer": "benches/blocks/summer.sp",
+    "summer": "benches/mismatch_summer.sp",
     "comparators": "benches/blocks/comparators.sp",
     "resonator": "benches/blocks/resonator.sp",
     "noise": "benches/blocks/noise.sp",

@@ -97,8 +97,8 @@ equations with each non-ideal term named after its cause:
     y[n]     = u[n] + a1 x1[n] + a2 x2[n],   v[n] = Q5(y[n])
 
 Every term is simulated at the corner and mismatch sample of the run, with the first integrator
-extracted: the capacitor ratios as charge moved in the real phases (`benches/blocks/ratios_fe.sp`,
-`benches/mismatch_be.sp`, `benches/blocks/summer.sp`), the four comparator offsets
+extracted: the capacitor ratios as charge moved in the real phases (`benches/mismatch_fe.sp`,
+`benches/mismatch_be.sp`, `benches/mismatch_summer.sp`), the four comparator offsets
 (`benches/blocks/comparators.sp`), and l1, l2, e1 and g in each mode from 22 clocks of the whole
 modulator (`benches/blocks/resonator.sp`), fitted at the phase ends. The radius and frequency
 follow from these terms.
