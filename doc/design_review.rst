@@ -343,6 +343,14 @@ sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maxi
 runs shared the cores with other simulations and this one did not. The earlier revision was not
 rerun on an idle machine, so how much of the difference is load has not been measured.
 
+The model's 22-clock resonator block (``benches/blocks/resonator.sp``) runs with abstol=1e-10 and
+vntol=1e-5 beside the loop's KLU and reltol=1e-3. Its terms agree with the whole-loop fit within
+2 % at every corner (datasheet), but it has not been compared with a run at the reference
+settings, so the setting is not yet accepted by the rule on solver settings (tone within 0.1 dB,
+coefficients within 0.2 %). Its fit is also sensitive at the
+1e-4 level to the order of the deck's elements: moving the TEST, CLEAR and KICK sources within
+the deck moved c1 by 5e-5, the 5 MHz notch by 1.1 kHz and the SNDR at tt by 0.4 dB.
+
 Earlier measurements, kept for the solver settings they judged:
 
 - abstol=1e-10, vntol=1e-5 and trtol=10 with a 1 ns maximum step took 21.7 minutes at tt and
