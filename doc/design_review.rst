@@ -146,7 +146,7 @@ listed in ``signoff/pending`` until it lands.
      - Benches start from the common mode (.ic on the OTA outputs and CMFB lines). Solver
        settings are taken only when the tone moves under 0.1 dB and the coefficients under
        0.2 %. Device reduction was tried and withdrawn (design failures).
-     - Timed runs below. The 300-clock run took 13.3 to 16.1 minutes in the last clean-clone
+     - Timed runs below. The 300-clock run took 13.8 to 17.6 minutes in the last clean-clone
        CI, under the 20-minute aim.
    * - V2
      - 1.7 ns of dead time at tt and 2.1 ns at ss_cold left p2 at 7.7 ns, while the settle bench
@@ -286,7 +286,7 @@ listed in ``signoff/pending`` until it lands.
      - CI over 120 minutes
      - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
        at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
-     - CPU-minutes of the clean-clone CI, below: 257 in the last one.
+     - CPU-minutes of the clean-clone CI, below: 252 in the last one.
 
 Timed runs
 ----------
@@ -294,9 +294,9 @@ Timed runs
 These are benchmarks, not timed tests.
 
 The last ``.ci/run`` on a clean clone of the revision that added the model, its .noise-sized
-noise and the calibrator took 35.5 minutes on eight cores with nothing else running, and 257
+noise and the calibrator took 35.1 minutes on eight cores with nothing else running, and 252
 CPU-minutes (user and system time of the whole run, pytest, the layout, the model build and the
-flow included), against the 400-minute budget. Its ``make test`` took 2111 s. The share of each
+flow included), against the 400-minute budget. Its ``make test`` took 2091 s. The share of each
 bench below is the wall time of its run folders, each a single-threaded run while eight ran at
 once, summed over its corners and samples:
 
@@ -306,38 +306,38 @@ once, summed over its corners and samples:
    * - bench
      - runs
      - minutes
-   * - ``loop`` (2.5 to 2.8 minutes of block simulations and calibration, then 13.3 to 16.1
+   * - ``loop`` (2.3 to 3.0 minutes of block simulations and calibration, then 13.8 to 17.6
        minutes of the 300-clock run)
      - 4
-     - 68.5
-   * - ``model`` (24 samples and the tt run of model_g_test; 130 to 186 s of block simulations
+     - 73.9
+   * - ``model`` (24 samples and the tt run of model_g_test; 123 to 194 s of block simulations
        a run, over the 3-minute aim at ff_cold)
      - 25
-     - 63.5
+     - 66.8
    * - ``cmfb``
      - 4
-     - 37.1
+     - 29.5
    * - ``testmode`` (141 clocks at tt, 77 elsewhere, with the model's ring)
      - 4
-     - 27.3
+     - 28.3
    * - ``quantizer``
      - 4
-     - 19.2
+     - 17.4
    * - ``settle``
      - 4
-     - 15.1
+     - 13.2
    * - mismatch decks (``mismatch_fe``, ``mismatch_comparator``, ``mismatch_summer``,
        ``mismatch_be``)
      - 54
-     - 13.8
+     - 10.9
    * - ``flow`` (two cores)
      - 1
-     - 3.4
+     - 2.8
    * - ``ota``, ``summer``, ``calibrator``
      - 6
-     - 4.3
+     - 4.1
 
-The three planted faults of the models configuration took 149 s, the first integrator's own
+The three planted faults of the models configuration took 158 s, the first integrator's own
 configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier
 sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maximum step). Those
 runs shared the cores with other simulations and this one did not. The earlier revision was not

@@ -83,7 +83,7 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 
 The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit
 4's plates tied to bit 3 in the drawn array, and a hold switch on the wrong plate in the layout)
-are all caught. That `.ci/run` took 35.5 minutes on eight cores and 257 CPU-minutes. The model's
+are all caught. That `.ci/run` took 35.1 minutes on eight cores and 252 CPU-minutes. The model's
 noise is a .noise estimate (79 uVrms in-band at tt, input referred), stated as such.
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
