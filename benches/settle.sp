@@ -1,15 +1,18 @@
-first integrator settling in the loop's own phases, 0.5 V differential step
+First integrator settling in the loop's own phases, 0.5 V differential step
 * Each copy is the resonator with its summer, quantizer and phase generator,
-* so p2 starts when the real comparators have decided and lasts as long as in
-* the loop. The DAC is in TEST, so its top plates switch but its bottom plates
-* stay at vcm and x1 moves by u alone. CLEAR holds both integrators for five
-* clocks, u = 0.5 V differential is sampled in the p1 of clock 6 (120 to
-* 130 ns), and x1 steps by 0.5 V in the p2 that follows. x1 at the end of the
-* next p1 is the final value. settle_ns counts from the first phase line of
-* that p2 going active until x1 stays within 0.5 % of the step up to the end
-* of p2; the error left at the end of p2 is taken where p2e falls, as the c2
-* bank samples x1 there. One copy runs at G = 63, C2 = 6, the other at G = 49, C2 = 2.
-
+* so p2 starts when the real comparators have decided. The DAC is in TEST, so
+* its top plates switch but its bottom plates stay at vcm and x1 moves by u
+* alone. CLEAR holds both integrators for five clocks, u = 0.5 V differential
+* is sampled in the p1 of clock 6 (120 to 130 ns), and x1 steps by 0.5 V in
+* the p2 that follows. CLK holds that p2 for 30 ns, so x1 reaches the value
+* that the step settles to (it moves by less than 0.05 mV in the last 4 ns).
+* Up to the time where the loop's own p2 would end, the circuit cannot tell
+* the long p2 from a normal one. settle_ns counts from the first phase line
+* of that p2 going active until x1 stays within 0.5 % of the settled step.
+* The error left at the end of p2 is taken, against the same settled value,
+* where p2e would fall in the loop: CLK's rise at 140 ns plus p2e's delay
+* after the previous rise at 120 ns. One copy runs at G = 63, C2 = 6, the
+* other at G = 49, C2 = 2.
 .include spice/integrator_fe.spice
 .include spice/integrator_be.spice
 .include spice/quantizer.spice
@@ -37,9 +40,13 @@ vhigh high 0 {vdd}
 vlow low 0 0
 
 * CLOCK AND CLEAR
-* CLK starts high and falls at 10 ns and every 20 ns after. CLEAR falls 2 ns
-* into the p1 of clock 5.
-vclock clk_src 0 pulse({vdd} 0 10n 100p 100p 9.9n 20n)
+* CLK starts high and falls at 10 ns and every 20 ns after, up to the
+* stepped p2 from 130 ns, which it holds to the end. CLEAR falls 2 ns into
+* the p1 of clock 5.
+vclock clk_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd}
++ 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd}
++ 90n {vdd} 90.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0 120n 0 120.1n {vdd}
++ 130n {vdd} 130.1n 0)
 rclock clk_src clk 50
 cclock clk 0 0.5p
 vclear clear_src 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
@@ -117,37 +124,42 @@ cw_byn byn 0 10f
 .control
 set num_threads=1
 save vdd ax1p ax1n bx1p bx1n ap2e ap2eb bp2e bp2eb clk
-tran 0.1n 150n 0 0.1n
+tran 0.1n 160n 0 0.1n
 let vhalf = v(vdd)[0]/2
 let xa = v(ax1p) - v(ax1n)
 let xb = v(bx1p) - v(bx1n)
 
-* p2 of clock 6: from the first line going active after CLK falls at 130 ns
-* to p2e falling after CLK rises at 140 ns
+* stepped p2: from the first line going active after CLK falls at 130 ns;
+* the loop's own p2 would end where p2e falls after CLK rises at 140 ns
 meas tran a_eb when v(ap2eb)=$&vhalf fall=1 from=130n to=134n
 meas tran a_e when v(ap2e)=$&vhalf rise=1 from=130n to=134n
-meas tran a_end when v(ap2e)=$&vhalf fall=1 from=140n to=144n
+meas tran a_prev when v(ap2e)=$&vhalf fall=1 from=120n to=124n
 meas tran b_eb when v(bp2eb)=$&vhalf fall=1 from=130n to=134n
 meas tran b_e when v(bp2e)=$&vhalf rise=1 from=130n to=134n
-meas tran b_end when v(bp2e)=$&vhalf fall=1 from=140n to=144n
+meas tran b_prev when v(bp2e)=$&vhalf fall=1 from=120n to=124n
 let a_start = min(a_eb, a_e)
 let b_start = min(b_eb, b_e)
+let a_end = a_prev + 20n
+let b_end = b_prev + 20n
 
-* step from the value before p2 to the value at the end of the next p1
+* step from the value before p2 to the settled value
 meas tran a_before find xa at=129.8n
-meas tran a_final find xa at=149.8n
+meas tran a_final find xa at=159.8n
+meas tran a_drift find xa at=155.8n
 meas tran b_before find xb at=129.8n
-meas tran b_final find xb at=149.8n
+meas tran b_final find xb at=159.8n
+meas tran b_drift find xb at=155.8n
 meas tran a_at_end find xa at=a_end
 meas tran b_at_end find xb at=b_end
 let a_step = a_final - a_before
 let b_step = b_final - b_before
+let a_moving = 1e3*abs(a_final - a_drift)
+let b_moving = 1e3*abs(b_final - b_drift)
 
-* last time outside 0.5 % of the step within p2; a step still outside at the
-* end of p2 gives the whole p2
+* last time outside 0.5 % of the settled step
 let t = time
-let a_out = (abs(xa - a_final) gt 0.005*abs(a_step))*(t gt a_start)*(t le a_end)
-let b_out = (abs(xb - b_final) gt 0.005*abs(b_step))*(t gt b_start)*(t le b_end)
+let a_out = (abs(xa - a_final) gt 0.005*abs(a_step))*(t gt a_start)
+let b_out = (abs(xb - b_final) gt 0.005*abs(b_step))*(t gt b_start)
 let a_settle = (vecmax(t*a_out) - a_start)*1e9
 let b_settle = (vecmax(t*b_out) - b_start)*1e9
 let a_error = 100*abs(a_final - a_at_end)/abs(a_step)
@@ -159,6 +171,8 @@ let error = max(a_error, b_error)
 
 echo "step_g63_v = $&a_step"
 echo "step_g49_v = $&b_step"
+echo "last_4ns_g63_mv = $&a_moving"
+echo "last_4ns_g49_mv = $&b_moving"
 echo "p2_g63_ns = $&a_p2"
 echo "p2_g49_ns = $&b_p2"
 echo "settle_g63_ns = $&a_settle"

@@ -8,7 +8,7 @@ review and the Python runs made while the plan was written. S1 to S4 come from t
 reading, which simulated nothing. V1 to V10 come from the review of the first cut, its netlists,
 benches and whole-loop waveforms. V11 to V14 come from the review of the revision that closed
 the corners and drew the first integrator, and W1 to W5 from a reading of the revised plan
-against the requirements and the measured facts. Every fix is in the design unless its row
+against the requirements and the measured facts, W6 from a rerun of the settle bench. Every fix is in the design unless its row
 says it waits, and none eases a limit of the specification. Where a row's figure still misses, it is listed in ``signoff/pending``.
 
 A row whose test or run belongs to a part that is not built yet names that part. The part is
@@ -85,8 +85,8 @@ listed in ``signoff/pending`` until it lands.
      - Settling was sized at beta 0.21, but at G = 63 and C2 = 6 beta is 0.19 and the load
        0.95 pF, so a 4 mS OTA takes 9.7 ns to 0.5 %.
      - blocks settling
-     - First OTA gm of about 5 mS, raised for the extracted load: a 176 um input pair at about
-       530 uA a side, Cs1 and Ci1 in rows of their own in the drawn array, and a 25 fF c2 unit.
+     - First OTA gm raised for the extracted load: a 200 um input pair at about 605 uA a side,
+       Cs1 and Ci1 in rows of their own in the drawn array, and a 25 fF c2 unit (see W6).
        The bench includes the heaviest codes.
      - ``settle`` bench at G = 63, C2 = 6 and at the 5 MHz codes, row settling.
    * - R8
@@ -287,6 +287,12 @@ listed in ``signoff/pending`` until it lands.
      - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
        at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
      - CPU-minutes of the clean-clone CI, below: 252 in the last one.
+   * - W6
+     - The settle bench took x1 after p2 as final, so an 11.4 ns step read 8.74 ns.
+     - blocks settling
+     - Stepped p2 held until settled. OTA cascode current into the input pair, wider p2 NMOS,
+       halved c2 switches.
+     - ``settle`` bench, rows settling and settle_p2_error.
 
 Timed runs
 ----------

@@ -281,6 +281,38 @@ Layout of the first integrator
   flying caps. Settling was then 8.77 ns at ss_hot and 8.89 ns at ss_cold on the extracted cell
   (``signoff sim signoff/modulator.toml settle --corner ss_hot``, and ``ss_cold``), and 8.74 and
   8.89 ns in ``make test`` once the c2 bank's plate-load estimates were halved with its unit.
+- **Slow tail on the extracted cell.** Judged against the settled value, the first integrator
+  took 11.41 ns at ss_hot and 11.65 ns at ss_cold at G = 63, C2 = 6 and left 1.21 % and 1.37 %
+  of the step at the end of p2. x1 settled with time constants of 1.6 ns rising to 3 ns, where
+  the first OTA's loop crosses unity at 190 MHz. The loop gain shows why: its slope is -0.8
+  from 40 to 200 MHz, and the slope below that extrapolates to 128 MHz. Cs1, the DAC, the g bank
+  and its path to x2 hang on the summing node behind switch resistance, so they leave the
+  feedback factor only above their RC corners. The high crossover speeds the first nanoseconds,
+  and the tail follows the lower gain-bandwidth. Single changes on the extracted settle netlist
+  at ss_hot (error at the end of p2, 1.21 % as drawn): x2 held by an ideal source 0.72 %, C2 = 0
+  0.70 %, the p2 switches of Cs1 and the g bank at twice their width 0.76 %, the c2 bank's
+  switches at half their width 0.95 % and at twice 1.93 % (their junctions load x1 all through
+  p2), the second OTA at the first one's size 1.02 %, sense capacitors at half their area
+  1.14 %, the hold switches at half their width 1.19 %, and the second OTA's fixed load at
+  200 fF 1.21 %. Moving 6 of the 18 cascode units of each OTA into its input pair, at the
+  same supply current, took 0.8 ns off in a linear step run of the same netlist. The fix takes
+  them together: 12 cascode units and a 200 um input pair (97 tail units) in the first OTA, three
+  times the NMOS width in the p2 paths of Cs1, the g bank (top and bus) and the DAC's top
+  plates (the LVT PMOS conducts little near vcm at the slow corners, and its gate would load the
+  phase lines), the c2 bank's switches at half their width, and in the second OTA a 106 um pair
+  and a 100 fF fixed load. On the redrawn and extracted cell the step settles in 8.35 ns at
+  ss_hot and 8.59 ns at ss_cold (``signoff sim signoff/modulator.toml settle``), with 0.35 and
+  0.38 % left at the end of p2, still over the 0.15 % that settle_p2_error asks.
+- **Test-mode ring decays at ss_hot once the step settles.** With the settling fix the ring at
+  G = 49, C2 = 2 keeps 0.27 of its start after 1028 clocks at ss_hot (radius 0.99871), where it
+  kept 0.54 before. The error left at the end of p2 at those codes fell from about 0.6 % to
+  0.1 %, and that error had made up for x1's loss at ss_hot (the model's l1 in test mode is
+  0.9944 there, against 0.9998 at tt). A second attempt widened the vbpc diode from 2.8 to
+  4.2 um, which raised the first OTA's clip level at ss_hot from 0.57 to 0.70 FS, above the
+  ring's 0.52 FS. l1 stayed at 0.9942, so compression is not the loss, while the lower gain
+  (69.0 dB at ss_hot for the first OTA, 62.7 dB for the second until it took the same cascode
+  split) took the ring to 0.19 at ss_hot and 0.27 at ff_cold. It was not kept. The loss at
+  ss_hot is not separated yet, and ring_growth is listed as unmet there.
 - **Output common mode above vcm.** The OTA's sinks held 14 bias units where the PMOS sources
   less half the tail needed 16.5, so the CMFB gate sat above vbn and the outputs 40 to 60 mV
   above vcm on the extracted cell (16 to 28 mV on the schematic), and cm_startup printed no
@@ -290,6 +322,15 @@ Layout of the first integrator
 
 Benches and measurements
 ------------------------
+
+- **Settling judged against an unsettled value.** The ``settle`` bench took x1 at the end of the
+  following p1 as the final value, after the p2 switches had opened. The part of the step still
+  in flight at the end of p2 never arrives, so that reference lay 0.92 % short of the settled
+  step at ss_hot (G = 63, C2 = 6), and x1 entered the 0.5 % band around it 2.7 ns early. The
+  bench read 8.74 ns and 0.43 % where the step took 11.41 ns to settle and left 1.21 % at the
+  end of p2 (11.65 ns and 1.37 % at ss_cold). The bench now holds the stepped p2 for 30 ns, so
+  x1 reaches its settled value, and judges the settling time and the error at the time where
+  the loop's own p2 would end against that value.
 
 - **Make targets without the layout.** ``make loop``, ``ring``, ``testmode``, ``bench`` and
   ``crossed`` ran ``signoff sim`` on a configuration whose first integrator is its layout, but

@@ -699,10 +699,10 @@ mim_row ota_caps up {
 # ota_p1b and ota_p2b, apart from the p1b and p2b pins.
 fet_row ota_n vss {
     strp_n   nfet_01v8_lvt 4    0.15 1  cs_tp p1e vcm
-    stsp_n   nfet_01v8_lvt 8    0.15 1  cs_tp p2 sump
+    stsp_n   nfet_01v8_lvt 24   0.15 1  cs_tp p2 sump
     clrp_n   nfet_01v8_lvt 2    0.15 1  sump clear outp
     sbip_n   nfet_01v8_lvt 8    0.15 1  cs_bp smp up
-    sbrp_n   nfet_01v8_lvt 8    0.15 1  cs_bp p2d vcm
+    sbrp_n   nfet_01v8_lvt 24   0.15 1  cs_bp p2d vcm
     sbhp_n   nfet_01v8_lvt 2    0.15 1  cs_bp hld vcm
     hp_n     nfet_01v8_lvt 10   0.15 1  outp p1 hold_p
     fpo_n    nfet_01v8_lvt 0.5  0.15 1  outp p1 fly_p_o
@@ -710,18 +710,18 @@ fet_row ota_n vss {
     fpc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_p_c
     rpc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_p_c
     i1n      nfet_01v8     1    0.15 1  ota_p1b p1 vss
-    tail_a   nfet_01v8     340  1    8  tail vbn vss
-    inp_a    nfet_01v8_lvt 88   0.3  2  fold_a gaten tail
-    inn_a    nfet_01v8_lvt 88   0.3  2  fold_b gatep tail
-    inn_b    nfet_01v8_lvt 88   0.3  2  fold_b gatep tail
-    inp_b    nfet_01v8_lvt 88   0.3  2  fold_a gaten tail
-    tail_b   nfet_01v8     340  1    8  tail vbn vss
-    sink_a   nfet_01v8     112  1    2  sink_a vbn vss
-    cm_a     nfet_01v8     32   1    1  sink_a cmfb vss
+    tail_a   nfet_01v8     388  1    8  tail vbn vss
+    inp_a    nfet_01v8_lvt 100  0.3  2  fold_a gaten tail
+    inn_a    nfet_01v8_lvt 100  0.3  2  fold_b gatep tail
+    inn_b    nfet_01v8_lvt 100  0.3  2  fold_b gatep tail
+    inp_b    nfet_01v8_lvt 100  0.3  2  fold_a gaten tail
+    tail_b   nfet_01v8     388  1    8  tail vbn vss
+    sink_a   nfet_01v8     72   1    2  sink_a vbn vss
+    cm_a     nfet_01v8     24   1    1  sink_a cmfb vss
     nc_a     nfet_01v8     62   0.35 2  outn vbnc sink_a
     nc_b     nfet_01v8     62   0.35 2  outp vbnc sink_b
-    cm_b     nfet_01v8     32   1    1  sink_b cmfb vss
-    sink_b   nfet_01v8     112  1    2  sink_b vbn vss
+    cm_b     nfet_01v8     24   1    1  sink_b cmfb vss
+    sink_b   nfet_01v8     72   1    2  sink_b vbn vss
     i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
     rnc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_n_c
     fnc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_n_c
@@ -729,10 +729,10 @@ fet_row ota_n vss {
     fno_n    nfet_01v8_lvt 0.5  0.15 1  outn p1 fly_n_o
     hn_n     nfet_01v8_lvt 10   0.15 1  outn p1 hold_n
     sbhn_n   nfet_01v8_lvt 2    0.15 1  cs_bn hld vcm
-    sbrn_n   nfet_01v8_lvt 8    0.15 1  cs_bn p2d vcm
+    sbrn_n   nfet_01v8_lvt 24   0.15 1  cs_bn p2d vcm
     sbin_n   nfet_01v8_lvt 8    0.15 1  cs_bn smp un
     clrn_n   nfet_01v8_lvt 2    0.15 1  sumn clear outn
-    stsn_n   nfet_01v8_lvt 8    0.15 1  cs_tn p2 sumn
+    stsn_n   nfet_01v8_lvt 24   0.15 1  cs_tn p2 sumn
     strn_n   nfet_01v8_lvt 4    0.15 1  cs_tn p1e vcm
 }
 fet_row ota_p vdd {
@@ -799,14 +799,23 @@ fet_row logic_p vdd $logic_p
 
 # BANK G SWITCHES
 # Fingers stop at 16 um, since each one is a device of its own in the
-# extracted netlist. Each side runs from its top-plate switches at the outer
+# extracted netlist. The 48 um NMOS of the p2 paths are three single-finger
+# devices: drawn as one device of two or more fingers, their gate stubs ran
+# across the strips' metal2 (met2.2). Each side runs from its top-plate switches at the outer
 # end, next to its bus, through the bottom bus switches to the bit switches.
 proc bank_side {side bits} {
     set n "
-    tr${side}_n nfet_01v8_lvt 8  0.15 1  top$side p1e vcm
-    ts${side}_n nfet_01v8_lvt 16 0.15 1  top$side p2 sum$side
-    br${side}_n nfet_01v8_lvt 8  0.15 1  bus$side p1d vcm
-    bd${side}_n nfet_01v8_lvt 16 0.15 1  bus$side p2d x2$side"
+    tr${side}_n nfet_01v8_lvt 8  0.15 1  top$side p1e vcm"
+    foreach part {a b c} {
+        append n "
+    ts${side}_n$part nfet_01v8_lvt 16 0.15 1  top$side p2 sum$side"
+    }
+    append n "
+    br${side}_n nfet_01v8_lvt 8  0.15 1  bus$side p1d vcm"
+    foreach part {a b c} {
+        append n "
+    bd${side}_n$part nfet_01v8_lvt 16 0.15 1  bus$side p2d x2$side"
+    }
     set p "
     tr${side}_p pfet_01v8_lvt 16 0.35 1  top$side p1eb vcm
     ts${side}_p pfet_01v8_lvt 32 0.35 2  top$side p2b sum$side

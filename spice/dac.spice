@@ -87,15 +87,15 @@ xinv_lo0 lob0 lo0 vdd vss dac_inv
 * TOP PLATES
 * Both devices are low-threshold: near 0.9 V a standard PMOS is off at
 * ss_cold and the low-threshold NMOS alone is about 44 kOhm um, which left a
-* 10 ns time constant on the 0.5 pF a side. Sized as the Cs1 switches, the
-* reset at half width because it has all of p1.
+* 10 ns time constant on the 0.5 pF a side. Sized as the Cs1 switches, with
+* 24 um of NMOS in the p2 path; the reset has all of p1.
 xtop_p_cm_n topp p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtop_p_cm_p topp p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtop_p_n topp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtop_p_n topp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xtop_p_p topp p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtop_n_cm_n topn p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtop_n_cm_p topn p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtop_n_n topn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtop_n_n topn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xtop_n_p topn p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * UNIT 3, 8 CELLS A SIDE

@@ -3,8 +3,10 @@
 * The second integrator integrates in p1 with only the summer on x2, so its
 * OTA takes the hold capacitors in p1 like the first one. scale = 0.45 gives
 * about 480 uA in its tail, for its own load: Ci2 and the summer in p1, the
-* g bank's bottom plates in p2.
-xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.45 hold=10
+* g bank's bottom plates in p2. In p2 it must return x2 quickly after the
+* g bank's kick, and there its feedback factor is Ci2 of 0.2 pF against its
+* own gates, so its input pair is narrower than the first OTA's.
+xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.45 hold=10 pair=106 tail=85 sink=14 steer=4
 * Bottom plates of the OTA's CMFB capacitors, about 6 % of each. They sit on
 * nodes inside xota because ota holds no estimates of its own (it is drawn
 * and extracted in the first integrator).
@@ -51,9 +53,9 @@ xm_clrn_p sumn clearb outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as
 * summing nodes about 15 fF each, outputs about 25 fF each (x2 runs to the
 * g bank and the summer)
 * In p2 a small G leaves x2 lightly loaded, so each output carries a fixed
-* 400 fF for phase margin.
-xc_load_p outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc_load_n outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* 100 fF for phase margin; 400 fF slowed x2's return after the g bank's kick.
+xc_load_p outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_load_n outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cw_sump sump vss 15f
 cw_sumn sumn vss 15f
 cw_outp outp vss 25f

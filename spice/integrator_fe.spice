@@ -61,15 +61,18 @@ xc_sp28 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp29 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp30 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sp31 cs_tp cs_bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-* LVT switches: 8 um NMOS on the 0.5 pF paths keeps RC near 0.1 ns, the top
-* plate reset has all of p1 and is half that
+* LVT switches. Near vcm at the slow corners the LVT PMOS conducts little, so
+* the two switches that carry Cs1's charge in p2 have 24 um of NMOS: every
+* ohm in series with Cs1 puts a slow pole-zero pair in the first OTA's loop,
+* and 8 um left 0.2 ns more settling at ss_hot. The top plate reset has all
+* of p1.
 xm_strp_n cs_tp p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_strp_p cs_tp p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_stsp_n cs_tp p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_stsp_n cs_tp p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm_stsp_p cs_tp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sbip_n cs_bp smp up vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_sbip_p cs_bp smpb up vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sbrp_n cs_bp p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_sbrp_n cs_bp p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm_sbrp_p cs_bp p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sbhp_n cs_bp hld vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sbhp_p cs_bp hldb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -110,11 +113,11 @@ xc_sn30 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xc_sn31 cs_tn cs_bn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
 xm_strn_n cs_tn p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_strn_p cs_tn p1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_stsn_n cs_tn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_stsn_n cs_tn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm_stsn_p cs_tn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sbin_n cs_bn smp un vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_sbin_p cs_bn smpb un vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sbrn_n cs_bn p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_sbrn_n cs_bn p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm_sbrn_p cs_bn p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sbhn_n cs_bn hld vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sbhn_p cs_bn hldb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

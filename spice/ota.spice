@@ -1,22 +1,26 @@
-.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20
+.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20 pair=200 tail=97 sink=9 steer=3
 * Sizes are those of the first integrator (scale = 1). The second integrator
 * takes scale = 0.45, every width and capacitor in proportion, for less than
 * half the current and gm against its lighter load. hold is the side of each
-* hold capacitor in um. Currents below are at scale = 1 and the typical corner.
+* hold capacitor in um, pair the width of each input device in um, and tail,
+* sink and steer count bias units in the tail, the fixed sinks and the
+* CMFB-steered sinks. Currents below are at scale = 1 and the typical corner.
 * In p1 the flying CMFB caps and the hold capacitors sit on the outputs, and
 * in p2 the flying caps are recharged.
 
 * INPUT PAIR
-* about 530 uA each. A wider pair raises gm/Id towards weak inversion: on
+* about 605 uA each. A wider pair raises gm/Id towards weak inversion: on
 * the extracted first integrator at ss_hot, 160 um in place of 80 took the
 * error left at the end of p2 from 0.82 to 0.66 % for about 130 fF more gate
-* on a summing node of about 2.1 pF, and 176 um keeps that width per uA at
-* this cell's 10 % higher current. L = 0.3 keeps their output conductance off
-* the folding node.
-xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
-xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={176*scale} l=0.3 ad={51*scale} as={51*scale} pd={352.6*scale} ps={352.6*scale}
-* 1060 uA, 85 bias units of 12.5 uA (8 um each)
-xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={680*scale} l=1 ad={197.2*scale} as={197.2*scale} pd={1361*scale} ps={1361*scale}
+* on a summing node of about 2.1 pF, and 200 um keeps that width per uA at
+* this cell's current. L = 0.3 keeps their output conductance off the
+* folding node.
+xm_inp fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w={pair*scale} l=0.3 ad={0.29*pair*scale} as={0.29*pair*scale} pd={(2*pair+0.6)*scale} ps={(2*pair+0.6)*scale}
+xm_inn fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w={pair*scale} l=0.3 ad={0.29*pair*scale} as={0.29*pair*scale} pd={(2*pair+0.6)*scale} ps={(2*pair+0.6)*scale}
+* 1210 uA, 97 bias units of 12.5 uA (8 um each). The sources leave the
+* cascodes 12 units, not 18: the units moved into the pair buy gm at no cost
+* in power, which the first integrator's settling at ss_hot needs.
+xm_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={8*tail*scale} l=1 ad={2.32*tail*scale} as={2.32*tail*scale} pd={(16*tail+1)*scale} ps={(16*tail+1)*scale}
 
 * PMOS SOURCES AND CASCODES
 * 756 uA each, 60.5 bias units of 16 um; L = 1 for output resistance at
@@ -26,7 +30,7 @@ xm_top_a1 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4
 xm_top_a2 fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
 xm_top_b1 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
 xm_top_b2 fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w={484*scale} l=1 ad={140.4*scale} as={140.4*scale} pd={968.6*scale} ps={968.6*scale}
-* 60.5 - 42.5 = 18 units, about 225 uA; the folding node is the
+* 60.5 - 48.5 = 12 units, about 150 uA; the folding node is the
 * non-dominant pole, so no longer than the gain needs
 xm_pc_a outn vbpc fold_a vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7*scale} as={28.7*scale} pd={198.6*scale} ps={198.6*scale}
 xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7*scale} as={28.7*scale} pd={198.6*scale} ps={198.6*scale}
@@ -34,16 +38,16 @@ xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7
 * NMOS CASCODES AND SINKS
 xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
 xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
-* 18 units, the cascode current: 14 bias units fixed on vbn and 4 steered by
-* the CMFB, which keeps the gate load on cmfb small enough for the flying
-* caps to move it quickly. The sum must equal the PMOS source less half the
-* tail with cmfb at vbn, because the output common mode settles at vcm plus
-* cmfb - vbn: with 14 units where 16.5 were needed, the extracted first
-* integrator's outputs sat 40 to 60 mV above vcm.
-xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.5*scale} as={32.5*scale} pd={224.6*scale} ps={224.6*scale}
-xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.5*scale} as={32.5*scale} pd={224.6*scale} ps={224.6*scale}
-xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
-xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={32*scale} l=1 ad={9.28*scale} as={9.28*scale} pd={64.58*scale} ps={64.58*scale}
+* The cascode current, sink + steer units: sink fixed on vbn and steer on
+* the CMFB line, which keeps the gate load on cmfb small enough for the
+* flying caps to move it quickly. The sum must equal the PMOS source less
+* half the tail with cmfb at vbn, because the output common mode settles at
+* vcm plus cmfb - vbn: with 14 units where 16.5 were needed, the extracted
+* first integrator's outputs sat 40 to 60 mV above vcm.
+xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={8*sink*scale} l=1 ad={2.32*sink*scale} as={2.32*sink*scale} pd={(16*sink+0.6)*scale} ps={(16*sink+0.6)*scale}
+xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={8*sink*scale} l=1 ad={2.32*sink*scale} as={2.32*sink*scale} pd={(16*sink+0.6)*scale} ps={(16*sink+0.6)*scale}
+xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={8*steer*scale} l=1 ad={2.32*steer*scale} as={2.32*steer*scale} pd={(16*steer+0.6)*scale} ps={(16*steer+0.6)*scale}
+xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={8*steer*scale} l=1 ad={2.32*steer*scale} as={2.32*steer*scale} pd={(16*steer+0.6)*scale} ps={(16*steer+0.6)*scale}
 
 * LOCAL CLOCK COMPLEMENTS
 xm_i1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
