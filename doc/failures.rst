@@ -323,6 +323,12 @@ Layout of the first integrator
 Benches and measurements
 ------------------------
 
+- **Swing ramp read as garbled.** The model's swing measurement required the output to rise at
+  80 % of the ramp's points up to its largest value, and counted the clipped plateau, where the
+  output is flat within the solver's tolerance. With the g bit 4 fault planted, 79.9 % of the
+  points rose and the model run stopped, so the fault could not move its row. The ramp is now cut
+  where the output first comes within 5 mFS of its largest value. The swing of every clean run
+  is unchanged, and the fault reads model_g_test at -17.0 %.
 - **Settling judged against an unsettled value.** The ``settle`` bench took x1 at the end of the
   following p1 as the final value, after the p2 switches had opened. The part of the step still
   in flight at the end of p2 never arrives, so that reference lay 0.92 % short of the settled

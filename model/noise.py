@@ -87,22 +87,25 @@ def in_band_input(n1, n2, c1, g, notch_hz=NOTCH_HZ):
     return math.sqrt((n1 ** 2 + (through * n2) ** 2) / OSR) / c1
 
 
-def output_swing(output, gate, step=0.05, near_zero=(0.05, 0.3)):
+def output_swing(output, gate, step=0.05, near_zero=(0.05, 0.3), plateau=0.005):
     """Differential output, in FS, at which the OTA's incremental gain
     (output over gate voltage) has fallen to half its median near zero
     output, from a ramp that starts at zero output and drives it past its
     range. The gain is taken over output steps of `step` FS, so that the
     solver's tolerance on the small gate voltage stays out of it. The first
     steps are left out of the median because the ramp's own gate voltage is
-    still building up over them."""
+    still building up over them. The ramp is cut where the output first comes
+    within `plateau` FS of its largest value: past that the OTA is clipped
+    and its output is flat within the solver's tolerance."""
     output = np.asarray(output, dtype=float) / FULL_SCALE_V
     gate = np.asarray(gate, dtype=float)
     if len(output) < 5 or len(output) != len(gate):
         raise MeasureError(f"swing ramp of {len(output)} points, too few")
     magnitude = np.abs(output)
-    last = int(np.argmax(magnitude))
-    if magnitude[0] > 0.02 or magnitude[last] < 2.0 * near_zero[1]:
+    peak = float(np.max(magnitude))
+    if magnitude[0] > 0.02 or peak < 2.0 * near_zero[1]:
         raise MeasureError("swing ramp does not start at zero output and run past its range")
+    last = int(np.argmax(magnitude >= peak - plateau))
     magnitude, gate = magnitude[:last + 1], gate[:last + 1]
     # the first points hold zero output within the solver's tolerance
     rising = np.concatenate(([True], magnitude[1:] > np.maximum.accumulate(magnitude)[:-1]))

@@ -216,6 +216,24 @@ def test_swing_of_a_tanh_stage_is_where_its_gain_halves():
     assert swing == pytest.approx(1.2 * math.sqrt(0.5), rel=0.02)
 
 
+def test_swing_ignores_a_wiggle_on_the_clipped_plateau():
+    gate = np.linspace(0.0, 0.004, 400)
+    output = -1.2 * np.tanh(2000.0 * gate / 1.2)
+    wiggle = 0.0008 * np.sin(np.arange(400) * 2.1)
+    output[300:] = output[300] + wiggle[300:]
+    swing, _ = noise.output_swing(output, gate)
+    assert swing == pytest.approx(1.2 * math.sqrt(0.5), rel=0.02)
+
+
+def test_swing_fails_on_a_ramp_that_falls_back_before_clipping():
+    gate = np.linspace(0.0, 0.004, 400)
+    output = -1.2 * np.tanh(2000.0 * gate / 1.2)
+    output[40:140] = output[40]
+    output[60:100] *= 0.7
+    with pytest.raises(MeasureError):
+        noise.output_swing(output, gate)
+
+
 def test_swing_needs_a_ramp_past_the_range():
     gate = np.linspace(0.0, 0.0005, 100)
     with pytest.raises(MeasureError):

@@ -20,7 +20,9 @@ carries the calibration and the long spectra.
 This revision runs the whole loop on transistors at all four corners at the model's calibrated
 code, with the first integrator drawn, extracted and simulated from its layout in every bench.
 The slow-cold corner is still open: the g bank's reset in p1 is too slow there, the test-mode
-ring decays, and every calibration ends in ERROR.
+ring decays, and every calibration ends in ERROR. Since the first integrator settles within p2,
+the test-mode ring also decays at ss_hot, and at ff_cold the faster step overshoots, so three of
+six 10 MHz calibrations there end in ERROR.
 
 ```
             +--------------------------- g bank (-g x2) -----------------------+
@@ -52,39 +54,43 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 
 | row | limit | result | source, corners |
 |---|---|---|---|
-| loop_typical, loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.105 dB tt, 0.114 ss_hot, 0.131 ss_cold, 0.115 ff_cold (met) | transistors, all four |
-| loop_calibrated: the same at the model's calibrated G and A2 | within 1 dB | 0.105 dB tt (G 49), 0.114 ss_hot (G 51), 0.115 ff_cold (G 49); **no figure at ss_cold, where the calibration ends in ERROR** | transistors, all four |
-| loop_notch: normal-mode notch at the calibrated code | within 75 kHz of 5 MHz | -7.4 kHz tt, -16.4 ss_hot, -20.8 ff_cold; **no figure at ss_cold** (4.740 MHz at the nominal code) | transistors, all four |
-| power, whole loop | at most 5.4 mW | 5.32 mW (met) | transistors, tt |
-| loop_comparator_activity, loop_thresholds | none stuck, within 10 % | none stuck; 5.0 % ss_cold to 9.1 % ff_cold (met) | transistors, all four |
-| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.740 (ss_cold) to 4.993 MHz (tt) (met) | transistors, all four |
-| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | 1.36 % tt, 1.66 % ff_cold; **5.34 % ss_hot (g 4 to 5 % short, absorbed by the calibration), 10.7 % ss_cold (g 1.367 against 1.531)** | transistors, all four |
-| dead_time_short, dead_time_long | 0.3 to 0.6 ns | 0.326 ns ff_cold to 0.558 ns ss_hot (met) | transistors, all four |
-| model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.080 % tt, 0.106 ss_hot, 0.379 ss_cold, 0.066 ff_cold (met) | both, all four |
-| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.36 tt, 0.54 ss_hot, 0.62 ff_cold; **0.00045 ss_cold** | transistors, all four |
-| testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 25 (met) | transistors, tt |
-| notch_error_2mhz, _5mhz, _10mhz: notch after calibration | within 75 kHz | worst 4.3, 12.9, 20.9 kHz tt; 34.5, 54.5, **82.7** ss_hot; 12.2, 28.3, 46.2 ff_cold; **ERROR at ss_cold** | model, 6 samples a corner |
-| sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 67.3 dB tt, 62.5 ss_hot, 66.6 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |
-| sndr_10mhz: the same at 10 MHz | at least 62 dB | 62.6 dB tt, 63.0 ff_cold worst; **57.0 ss_hot, no figure at ss_cold** | model, 6 samples a corner |
-| calibrated_g_10mhz | at most 61 | 59 tt and ff_cold; **62 at ss_hot, ERROR at ss_cold** | model, 6 samples a corner |
-| model_g_test: test-mode g at G = 49 | within 2 % | -0.49 % (met) | model, tt |
-| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 68.0 dB at ss_hot (met) | transistors, all four |
-| ota_phase_margin, ota_hold_phase_margin | at least 55 deg | 72.4 deg at ff_cold, 60.9 deg at ss_cold (met) | transistors, all four |
-| settling: first integrator, 0.5 V step to 0.5 % in the loop's own timing | at most 9 ns | 8.74 ns ss_hot, 8.89 ns ss_cold (met) | transistors, ss_hot and ss_cold |
-| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | **0.35 % ss_cold to 0.43 % ss_hot** | transistors, all four |
-| cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 8.7 clocks (met) | transistors, all four |
-| cm_startup: after a 1 us supply ramp | at most 2000 ns | 160 ns at ss_cold; **no figure at tt, ss_hot and ff_cold, where x1 settles at 902 to 914 mV and x2 at 876 to 891 mV** | transistors, all four |
+| loop_typical, loop_corners: -6 dBFS tone at 5.078125 MHz, 300 clocks | within 1 dB | 0.106 dB tt, 0.119 ss_hot, 0.115 ss_cold, 0.119 ff_cold (met) | transistors, all four |
+| loop_calibrated: the same at the model's calibrated G and A2 | within 1 dB | 0.106 dB tt (G 49), 0.119 ss_hot (G 50), 0.119 ff_cold (G 49); **no figure at ss_cold, where the calibration ends in ERROR** | transistors, all four |
+| loop_notch: normal-mode notch at the calibrated code | within 75 kHz of 5 MHz | +8.4 kHz tt, -4.3 ss_hot, -23.2 ff_cold; **no figure at ss_cold** (4.829 MHz at the nominal code) | transistors, all four |
+| power, whole loop | at most 5.4 mW | 5.34 mW (met) | transistors, tt |
+| loop_comparator_activity, loop_thresholds | none stuck, within 10 % | none stuck; 2.8 % tt to 7.8 % ff_cold (met) | transistors, all four |
+| loop_resonator: notch from the fitted poles | 4.5 to 5.5 MHz | 4.829 (ss_cold) to 5.008 MHz (tt) (met) | transistors, all four |
+| loop_coefficients: worst fitted c1, g, c2, a1, a2, DAC level | within 2 % | 1.29 % tt; **2.93 % ss_hot (g short, absorbed by the calibration), 8.19 % ss_cold (g bank reset), 2.73 % ff_cold (a2 2.432 against 2.5)** | transistors, all four |
+| dead_time_short, dead_time_long | 0.3 to 0.6 ns | 0.328 ns ff_cold to 0.578 ns ss_hot (met) | transistors, all four |
+| model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.031 % tt, 0.077 ss_hot, 0.412 ss_cold, 0.075 ff_cold (met) | both, all four |
+| ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.24 tt, 0.39 ff_cold; **0.27 ss_hot, 0.00017 ss_cold** | transistors, all four |
+| testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 0.63 counts off (met) | transistors, tt |
+| notch_error_2mhz, _5mhz, _10mhz: notch after calibration | within 75 kHz | worst 6.3, 21.0, 42.9 kHz tt; 33.8, 24.9, **88.0** ss_hot; 14.5, 40.9, **253, ERROR in 3 samples** ff_cold; **ERROR at ss_cold** | model, 6 samples a corner |
+| sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 66.7 dB tt, 63.6 ss_hot, 65.7 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |
+| sndr_10mhz: the same at 10 MHz | at least 62 dB | 62.8 dB tt worst; **56.2 ss_hot, 51.0 ff_cold, no figure at ss_cold and 3 ff_cold samples** | model, 6 samples a corner |
+| calibrated_g_10mhz | at most 61 | 59 tt, 60 ss_hot, 59 to 61 ff_cold; **ERROR at ss_cold and 3 ff_cold samples** | model, 6 samples a corner |
+| model_g_test: test-mode g at G = 49 | within 2 % | -0.15 % (met) | model, tt |
+| ota_gain, worst of both integrators at the 2, 5 and 10 MHz codes | at least 60 dB | 67.9 dB at ss_hot (met) | transistors, all four |
+| ota_phase_margin, ota_hold_phase_margin | at least 55 deg | 63.5 deg at ff_cold, 59.9 deg at ss_cold (met) | transistors, all four |
+| settling: first integrator, 0.5 V step to 0.5 % of its settled value | at most 9 ns | 8.35 ns ss_hot, 8.59 ns ss_cold (met) | transistors, ss_hot and ss_cold |
+| settle_p2_error: error left at the end of the real p2 | at most 0.15 % | 0.054 % tt, 0.073 % ff_cold; **0.35 % ss_hot, 0.38 % ss_cold** | transistors, all four |
+| cm_settling: 100 mV common-mode step | at most 20 clocks | 5.7 to 9.7 clocks (met) | transistors, all four |
+| cm_startup: after a 1 us supply ramp | at most 2000 ns | **no figure at any corner, where x1 settles at 835 to 889 mV** | transistors, all four |
 | quantizer_thresholds, all four comparators evaluating | within 10 % | 2.0 % ss_cold to 9.0 % ff_cold (met) | transistors, all four |
-| comparator_offset (30 samples), ota1_offset, ota2_offset (8 samples) | at most 5 mV sigma | 2.80, 0.90 and 1.50 mV (met) | transistors, tt |
-| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2516 to 0.2521 of Cs1) | transistors, tt |
-| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.24 LSB) | transistors, tt |
+| comparator_offset (30 samples), ota1_offset, ota2_offset (8 samples) | at most 5 mV sigma | 2.80, 0.87 and 1.92 mV (met) | transistors, tt |
+| Cs1/Ci1, DAC units, c2 bits, summer weights, static thresholds, 8 samples | rows in `signoff/modulator.toml` | all met (DAC units 0.2515 to 0.2519 of Cs1) | transistors, tt |
+| g bit ratios, 8 samples | 0.013 to 0.074 LSB by bit | g2 met; **g0, g1, g3, g4, g5 not met** (g5 -0.18 LSB) | transistors, tt |
 | calibrator_bench, calibrator_reset | no failure, no unknown output | 0 failures over 29 cases, 0 unknown outputs (met) | RTL around the model |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, none | 2.78 ns, 0.084 ns, 0 violations (met) | routed calibrator, sky130hd |
 
 The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit
 4's plates tied to bit 3 in the drawn array, and a hold switch on the wrong plate in the layout)
-are all caught. That `.ci/run` took 35.1 minutes on eight cores and 252 CPU-minutes. The model's
-noise is a .noise estimate (79 uVrms in-band at tt, input referred), stated as such.
+are all caught. The figures above come from the `.ci/run` of this revision's circuits on a clean
+clone (29.9 minutes on eight cores, 215 CPU-minutes). There the third fault's model run stopped
+on its swing measurement, which has since been mended (design failures); rerun alone on the
+patched layout it reads model_g_test at -17.0 % (`signoff sim signoff/modulator.toml model
+--corner tt --samples 0`). The model's noise is a .noise estimate (80 uVrms in-band at tt, input
+referred), stated as such.
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
 OTA gain row on the extracted cell, and its planted layout fault is caught.

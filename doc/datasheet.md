@@ -141,31 +141,32 @@ of the Model section (595 to 614 uFS a clock at x1 at tt), not a periodic noise 
 
 ![Model spectrum at tt, calibrated 5 MHz notch](model_spectrum_tt.png)
 
-The spectrum is the 65,536-clock run of the model at tt with the terms of the nominal sample
-(`make run`, which calls `signoff sim signoff/modulator.toml model --corner tt --samples 0` and
-`python3 -m model.plot`). It gives 67.6 dB of SNDR in the 200 kHz band, and 65.8 dB at the
+The spectrum is the 65,536-clock run of the model at tt with the terms of the nominal sample,
+the model_g_test run of the last clean-clone `make test` (the same bench that `make run` calls
+with `signoff sim signoff/modulator.toml model --corner tt --samples 0`), drawn by
+`python3 -m model.plot`. It gives 68.1 dB of SNDR in the 200 kHz band, and 64.6 dB at the
 calibrated 10 MHz notch.
 
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
 figure. In short, in one clean-clone `make test` with the first integrator extracted, the whole
-loop at the model's calibrated 5 MHz code passes a -6 dBFS tone at 5.078125 MHz within 0.14 dB
-at every corner, uses all five levels and draws 5.32 mW at tt. The normal-mode notch fitted to
-those runs lies 7.4 kHz (tt), 16.4 kHz (ss_hot) and 20.8 kHz (ff_cold) under 5 MHz. At ss_cold
-the calibration ends in ERROR, the loop runs the nominal codes, and its notch lies at 4.740 MHz.
-The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to 0.5 % in
-8.74 ns at ss_hot and 8.89 ns at ss_cold.
+loop at the model's calibrated 5 MHz code passes a -6 dBFS tone at 5.078125 MHz within 0.12 dB
+at every corner, uses all five levels and draws 5.34 mW at tt. The normal-mode notch fitted to
+those runs lies 8.4 kHz above 5 MHz at tt, and 4.3 kHz (ss_hot) and 23.2 kHz (ff_cold) under it.
+At ss_cold the calibration ends in ERROR, the loop runs the nominal codes, and its notch lies at
+4.829 MHz. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to
+0.5 % of its settled value in 8.35 ns at ss_hot and 8.59 ns at ss_cold.
 
 The fitted loop coefficients of those runs agree with the model's block-simulated terms at the
-same corner within 2 % everywhere (largest difference: g, 1.4 % at ss_hot):
+same corner within 2 % everywhere (largest difference: g, 1.2 % at ss_cold):
 
 | corner | g, model / loop | c1, model / loop | l1, model / loop | l2, model / loop |
 |---|---|---|---|---|
-| tt (G 49) | 1.530 / 1.510 | 0.999 / 0.989 | 0.998 / 0.989 | 1.001 / 0.999 |
-| ss_hot (G 51) | 1.530 / 1.509 | 0.985 / 0.984 | 0.985 / 0.985 | 1.004 / 1.003 |
-| ss_cold (G 49) | 1.358 / 1.367 | 0.989 / 0.985 | 0.949 / 0.954 | 1.004 / 1.005 |
-| ff_cold (G 49) | 1.531 / 1.517 | 0.996 / 0.989 | 0.996 / 0.989 | 1.000 / 1.000 |
+| tt (G 49) | 1.534 / 1.520 | 0.999 / 0.990 | 0.997 / 0.990 | 1.000 / 0.997 |
+| ss_hot (G 50) | 1.531 / 1.517 | 0.990 / 0.988 | 0.986 / 0.985 | 1.002 / 1.003 |
+| ss_cold (G 49) | 1.388 / 1.406 | 0.997 / 0.990 | 0.948 / 0.948 | 1.003 / 1.003 |
+| ff_cold (G 49) | 1.525 / 1.524 | 0.996 / 0.991 | 0.995 / 0.991 | 1.000 / 1.003 |
 
 The model's terms are those of the ``testmode`` bench (nominal sample), scaled to the loop's G at
 ss_hot, and the loop's are those of the ``loop`` bench, both in the same `make test`.
@@ -194,12 +195,13 @@ extracted, and the model at the same codes, and fits both over the 64 clocks aft
 
 | corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
 |---|---|---|---|---|---|---|
-| tt | 4.9982 MHz | 1.00030 | 1.36 | 4.9942 MHz | 1.00029 | 0.080 % |
-| ss_hot | 4.9002 MHz | 0.99940 | 0.54 | 4.8950 MHz | 0.99893 | 0.106 % |
-| ss_cold | 4.8081 MHz | 0.99253 | 0.00045 | 4.7898 MHz | 0.98762 | 0.379 % |
-| ff_cold | 4.9999 MHz | 0.99954 | 0.62 | 4.9966 MHz | 0.99934 | 0.066 % |
+| tt | 5.0095 MHz | 1.00021 | 1.24 | 5.0080 MHz | 0.99995 | 0.031 % |
+| ss_hot | 4.9622 MHz | 0.99871 | 0.27 | 4.9583 MHz | 0.99819 | 0.077 % |
+| ss_cold | 4.8733 MHz | 0.99160 | 0.00017 | 4.8532 MHz | 0.98636 | 0.412 % |
+| ff_cold | 5.0047 MHz | 0.99909 | 0.39 | 5.0010 MHz | 0.99888 | 0.075 % |
 
-At tt the transistor ring gives 25 sign changes of D[2] over 128 clocks against 25.6 expected.
+At tt the transistor ring's count of sign changes of D[2] over 128 clocks lies 0.63 from the
+25.6 expected.
 The 1024-clock count (`make testmode`) takes over two hours on one thread and has not been run
 to the end.
 
@@ -208,15 +210,22 @@ to the end.
 - At ss_cold the g bank's reset in p1 runs with a 2.5 ns time constant and leaves about 4 % of
   the previous clock's x2 on its plates. The test-mode ring decays (radius 0.9925), every
   calibration ends in ERROR, and the normal-mode notch lies 260 kHz low. The fix is inside the
-  drawn first integrator and must land together with the next item.
-- The first integrator leaves 0.35 to 0.43 % of a 0.5 V step at the end of p2 on the extracted
-  cell, against the 0.15 % that the ring needs, and at the crossed corners with fast or skewed
-  transistors it takes 9.25 to 9.48 ns to settle to 0.5 %.
-- At ss_hot the g bank reads 4 to 5 % short and x1 loses 1.5 % a clock in normal mode, so the
-  10 MHz calibration needs G = 61 to 62 and the model's SNDR at 10 MHz falls to 57.0 dB in the
-  worst sample. The OTAs' clip level there is 0.56 to 0.61 FS, against about 0.8 FS at tt.
+  drawn first integrator and is not built yet.
+- The first integrator leaves 0.35 % (ss_hot) and 0.38 % (ss_cold) of a 0.5 V step at the end of
+  p2 on the extracted cell, against the 0.15 % that the ring needs (0.05 and 0.07 % at tt and
+  ff_cold). The crossed corners have not been rerun since it was redrawn.
+- At ss_hot x1 loses about 0.56 % a clock in test mode. The settling error used to make up for
+  it, and with the step settled the test-mode ring keeps only 0.27 of its start after 1028
+  clocks. The cause is not separated.
+- At ff_cold the first integrator's faster step overshoots (the model's e1 is -0.39 % in test
+  mode), which at the 10 MHz codes makes the ring decay, so three of six 10 MHz calibrations
+  end in ERROR and a fourth lands 253 kHz off.
+- At ss_hot the g bank reads about 3 % short and x1 loses 1.5 % a clock in normal mode, so the
+  10 MHz calibration needs G = 60 and the model's SNDR at 10 MHz falls to 56.2 dB in the worst
+  sample. The first OTA's clip level there is 0.57 FS, against about 0.8 FS at tt.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
-- The output common modes settle up to 14 mV above VCM on x1 and 24 mV below on x2.
+- The output common modes settle 11 to 65 mV under VCM on x1 and up to 14 mV from it on x2, so
+  cm_startup gives no figure at any corner.
 - The model's noise is a .noise estimate without flicker noise, since ngspice has no periodic
   noise analysis.
