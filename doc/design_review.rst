@@ -286,7 +286,7 @@ listed in ``signoff/pending`` until it lands.
      - CI over 120 minutes
      - Budget in CPU-minutes over every run folder, limit 400. The model fault aims at a row held
        at tt alone (model_g_test), so it reruns one model run. One transistor ring per corner.
-     - CPU-minutes of the clean-clone CI, below: 215 in the last one.
+     - CPU-minutes of the clean-clone CI, below: 246 in the last one.
    * - W6
      - The settle bench took x1 after p2 as final, so an 11.4 ns step read 8.74 ns.
      - blocks settling
@@ -300,7 +300,7 @@ Timed runs
 These are benchmarks, not timed tests.
 
 The ``.ci/run`` on a clean clone of the revision that settled the first integrator within p2
-took 29.9 minutes on eight cores and 215 CPU-minutes; the per-bench shares below were not
+took 33.8 minutes on eight cores and 246 CPU-minutes; the per-bench shares below were not
 measured on it. The ``.ci/run`` on a clean clone of the revision that added the model, its .noise-sized
 noise and the calibrator took 35.1 minutes on eight cores with nothing else running, and 252
 CPU-minutes (user and system time of the whole run, pytest, the layout, the model build and the

@@ -313,6 +313,16 @@ Layout of the first integrator
   (69.0 dB at ss_hot for the first OTA, 62.7 dB for the second until it took the same cascode
   split) took the ring to 0.19 at ss_hot and 0.27 at ff_cold. It was not kept. The loss at
   ss_hot is not separated yet, and ring_growth is listed as unmet there.
+- **First OTA's output common mode under vcm after the cascode split.** With 12 cascode units,
+  9 fixed and 3 steered, x1 settles 11 to 65 mV under vcm (835 mV at ff_cold), and cm_startup,
+  met at ss_cold before, gives no figure at any corner. The steered part is a quarter smaller,
+  so the same imbalance between the sources and half the tail moves the output further. Not
+  mended yet.
+- **Overshoot at ff_cold.** With the faster first integrator the model's e1 in test mode is
+  -0.39 % at ff_cold (integrating-phase margin 63.5 degrees there), so at the 10 MHz codes, where
+  the error weighs about four times as much in the radius, the ring decays during the count:
+  three of six 10 MHz calibrations at ff_cold end in ERROR and a fourth takes G = 61, 253 kHz
+  off. Not mended yet.
 - **Output common mode above vcm.** The OTA's sinks held 14 bias units where the PMOS sources
   less half the tail needed 16.5, so the CMFB gate sat above vbn and the outputs 40 to 60 mV
   above vcm on the extracted cell (16 to 28 mV on the schematic), and cm_startup printed no
