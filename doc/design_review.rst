@@ -300,8 +300,8 @@ Timed runs
 These are benchmarks, not timed tests.
 
 The ``.ci/run`` on a clean clone of the revision that settled the first integrator within p2
-took 33.8 minutes on eight cores and 246 CPU-minutes; the per-bench shares below were not
-measured on it. The ``.ci/run`` on a clean clone of the revision that added the model, its .noise-sized
+took 33.8 minutes on eight cores and 246 CPU-minutes; its ``make test`` took 2013 s and its
+per-bench shares, measured the same way, are the last column below. The ``.ci/run`` on a clean clone of the revision that added the model, its .noise-sized
 noise and the calibrator took 35.1 minutes on eight cores with nothing else running, and 252
 CPU-minutes (user and system time of the whole run, pytest, the layout, the model build and the
 flow included), against the 400-minute budget. Its ``make test`` took 2091 s. The share of each
@@ -314,38 +314,48 @@ once, summed over its corners and samples:
    * - bench
      - runs
      - minutes
+     - minutes, settling revision
    * - ``loop`` (2.3 to 3.0 minutes of block simulations and calibration, then 13.8 to 17.6
        minutes of the 300-clock run)
      - 4
      - 73.9
+     - 68.1
    * - ``model`` (24 samples and the tt run of model_g_test; 123 to 194 s of block simulations
        a run, over the 3-minute aim at ff_cold)
      - 25
      - 66.8
+     - 64.7
    * - ``cmfb``
      - 4
      - 29.5
+     - 32.8
    * - ``testmode`` (141 clocks at tt, 77 elsewhere, with the model's ring)
      - 4
      - 28.3
+     - 27.3
    * - ``quantizer``
      - 4
      - 17.4
+     - 18.6
    * - ``settle``
      - 4
      - 13.2
+     - 11.8
    * - mismatch decks (``mismatch_fe``, ``mismatch_comparator``, ``mismatch_summer``,
        ``mismatch_be``)
      - 54
      - 10.9
+     - 11.2
    * - ``flow`` (two cores)
      - 1
      - 2.8
+     - 3.2
    * - ``ota``, ``summer``, ``calibrator``
      - 6
      - 4.1
+     - 3.9
 
-The three planted faults of the models configuration took 158 s, the first integrator's own
+The three planted faults of the models configuration took 158 s (142 s on the settling revision), the first integrator's own
 configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier
 sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maximum step). Those
 runs shared the cores with other simulations and this one did not. The earlier revision was not
