@@ -1,10 +1,7 @@
 .param vin_peak=0 tone_hz=5.078125e6
 .include benches/modulator_bench.inc
 
-* G = 49 (110001), C2 = 2 (0010); the a2 bank idles in test mode.
-.param code_g5=1 code_g4=1 code_g3=0 code_g2=0 code_g1=0 code_g0=1
-.param code_c3=0 code_c2=0 code_c1=1 code_c0=0
-.param code_a5=0 code_a4=1 code_a3=0 code_a2=1 code_a1=0 code_a0=0
+* The deck sets the code pins; the a2 bank idles in test mode.
 
 * SEQUENCE
 * The OTAs start from their common mode, so four clocks are left for what

@@ -1,4 +1,8 @@
 test-mode ring at G = 49, C2 = 2, 1024-clock count
+* G = 49 (110001), C2 = 2 (0010), the 5 MHz codes
+.param code_g5=1 code_g4=1 code_g3=0 code_g2=0 code_g1=0 code_g0=1
+.param code_c3=0 code_c2=0 code_c1=1 code_c0=0
+.param code_a5=0 code_a4=1 code_a3=0 code_a2=1 code_a1=0 code_a0=0
 .include benches/testmode.inc
 
 * RUN

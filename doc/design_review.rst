@@ -8,7 +8,7 @@ review and the Python runs made while the plan was written. S1 to S4 come from t
 reading, which simulated nothing. V1 to V10 come from the review of the first cut, its netlists,
 benches and whole-loop waveforms. V11 to V14 come from the review of the revision that closed
 the corners and drew the first integrator, and W1 to W5 from a reading of the revised plan
-against the requirements and the measured facts, W6 from a rerun of the settle bench. Every fix is in the design unless its row
+against the requirements and the measured facts, W6 from a rerun of the settle bench, W7 from a ring at the 10 MHz codes. Every fix is in the design unless its row
 says it waits, and none eases a limit of the specification. Where a row's figure still misses, it is listed in ``signoff/pending``.
 
 A row whose test or run belongs to a part that is not built yet names that part. The part is
@@ -293,6 +293,12 @@ listed in ``signoff/pending`` until it lands.
      - Stepped p2 held until settled. OTA cascode current into the input pair, wider p2 NMOS,
        halved c2 switches.
      - ``settle`` bench, rows settling and settle_p2_error.
+   * - W7
+     - Only the 5 MHz codes were rung on transistors; at the 10 MHz codes the ring decays at
+       ff_cold (summing-node coupling).
+     - blocks notch_error_10mhz
+     - Ring at G = 59, C2 = 6; coupling not mended.
+     - ``testmode_10mhz``, rows ring_growth_10mhz and model_agreement_10mhz.
 
 Timed runs
 ----------
@@ -354,6 +360,10 @@ once, summed over its corners and samples:
      - 6
      - 4.1
      - 3.9
+
+The ``testmode_10mhz`` bench, added after both runs, took 22 CPU-minutes over its four
+corners in ``signoff sim`` runs on the same revision (77 clocks of transistor ring and the block
+simulations of the model, 297 to 415 s a corner).
 
 The three planted faults of the models configuration took 158 s (142 s on the settling revision), the first integrator's own
 configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier

@@ -318,11 +318,46 @@ Layout of the first integrator
   met at ss_cold before, gives no figure at any corner. The steered part is a quarter smaller,
   so the same imbalance between the sources and half the tail moves the output further. Not
   mended yet.
-- **Overshoot at ff_cold.** With the faster first integrator the model's e1 in test mode is
-  -0.39 % at ff_cold (integrating-phase margin 63.5 degrees there), so at the 10 MHz codes, where
-  the error weighs about four times as much in the radius, the ring decays during the count:
-  three of six 10 MHz calibrations at ff_cold end in ERROR and a fourth takes G = 61, 253 kHz
-  off. Not mended yet.
+- **Test-mode ring decays at the 10 MHz codes.** On the ``testmode_10mhz`` bench (G = 59,
+  C2 = 6, extracted first integrator) the ring keeps 0.10 of its start after 1028 clocks at
+  ff_cold (radius 0.9978) and 0.12 at ss_hot (0.99793), while it grows to 1.71 at tt; three of
+  six 10 MHz calibrations at ff_cold end in ERROR. The step's overshoot there (up to 0.5 % of a
+  500 mV step) has died out by the end of p2, where x1 moves by less than 0.1 mV in the last
+  2 ns. Each clock of a 42-clock run of
+  the bench's netlist was split into its p2 and p1 maps (x1 and x2 at each phase end, 31
+  clocks fitted). At ff_cold x1 moves by +0.0053 x2 in p1, so 0.29 % of the g step enters in p2
+  and leaves again after the c2 bank has sampled x1, which acts as an e1 of -0.29 %. It is
+  wiring: the summing nodes couple to the g bank's bottom-plate and bus nets, sumn 2.1 fF to bit
+  5's track in each bank channel (one empty track between them, where the P side has vss),
+  sump 3.4 fF to bit 5's N plates in the array row under Ci1's track, sumn 2.4 and 1.7 fF to bit
+  4's plates, and about 0.25 fF a bit where the summing nodes' stubs cross the bit tracks; the
+  differential sum is 2.4 fF at G = 59, 0.47 % of Ci1. That charge comes in with g x2 in p2 and
+  goes out when the bottom plates return to vcm in p1. With those 15.4 fF moved to vss in the
+  extracted netlist, the radius at the 10 MHz codes rose from 0.99777 to 0.99971 at ff_cold and
+  from 0.99780 to 0.99908 at ss_hot, but at tt from 1.00052 to 1.00207, and at the 5 MHz codes
+  from 1.00021 to 1.00062 at tt (1.89 after 1028 clocks, over ring_growth's 1.5). At tt and
+  ss_hot a second term offsets the coupling: charge of -0.0048 x2 at tt and -0.012 x2 at ss_hot
+  (none at ff_cold) reaches the summing node on the p2 edge. It stayed at tt with a 30 ns clock,
+  so it is not settling, and it fell to -0.0017 x2 with the bank's top-plate switches at a third
+  of their width, so it comes from their channel charge. Three attempts:
+
+  1. Drawn: a vss screen beside each summing node and top plate in every channel, and those
+     nets in the slots nearest their pins (2.4 to 0.95 fF at G = 59), DRC and LVS clean. The
+     ring at the 10 MHz codes kept 0.38 at ff_cold and 0.19 at ss_hot, and the model bench at
+     ff_cold gave notch_error_10mhz 2.8 to 58.7 kHz with G = 59 in all six samples and
+     sndr_10mhz 60.1 to 64.5 dB. But ring_growth at tt rose to 1.56, and settling to 8.64 ns at
+     ss_hot and 8.89 ns at ss_cold (the screens added 33 fF to sumn and 20 fF to each output).
+     Not kept.
+  2. On the netlist, all 15.4 fF moved to vss: tt's 5 MHz ring 1.89, as above. Not kept.
+  3. On the netlist, the same with the first OTA's sinks 1.25 times and tail 0.94 times as
+     wide (15 cascode units): the 10 MHz radius 0.99969 at ff_cold and 0.99967 at ss_hot, tt
+     unchanged at 1.00211. A faster second OTA (scale 0.55) instead lowered ss_hot's to
+     0.99747. Not kept.
+
+  The window that ring_growth allows, a radius of 0.99883 to 1.00039, is narrower than the
+  spread of these corner-dependent terms at the 10 MHz codes (the coupling, the edge charge and
+  x1's loss at ss_hot), so no change to the coupling alone lifts ff_cold over 0.3 and keeps tt
+  under 1.5. The design is unchanged, and the 10 MHz rows stay unmet.
 - **Output common mode above vcm.** The OTA's sinks held 14 bias units where the PMOS sources
   less half the tail needed 16.5, so the CMFB gate sat above vbn and the outputs 40 to 60 mV
   above vcm on the extracted cell (16 to 28 mV on the schematic), and cm_startup printed no

@@ -171,11 +171,24 @@ def test_loop_terms_recover_g_and_the_dynamic_scales():
     assert found["e1_normal"] == pytest.approx(e1, abs=1e-6)
 
 
+def test_each_ring_deck_sets_the_codes_that_its_bench_names():
+    import re
+
+    from model.testmode import RINGS
+
+    for deck, (g_code, c2_code) in RINGS.values():
+        with open(os.path.join(os.path.dirname(os.path.dirname(__file__)), deck)) as handle:
+            text = handle.read()
+        bits = {name: int(value) for name, value in re.findall(r"\bcode_([gc]\d)=(\d)\b", text)}
+        assert sum(bits[f"g{k}"] << k for k in range(6)) == g_code
+        assert sum(bits[f"c{k}"] << k for k in range(4)) == c2_code
+
+
 def test_block_decks_take_every_leaf_cell_from_the_netlist():
     from model.blocks import compose
     from model.run import DECKS
 
-    for deck in list(DECKS.values()) + ["benches/ring.sp"]:
+    for deck in list(DECKS.values()) + ["benches/ring.sp", "benches/ring_10mhz.sp"]:
         text = compose(deck, "/run/header.spice", "/run/cells.spice")
         lines = text.splitlines()
         assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"

@@ -21,8 +21,9 @@ This revision runs the whole loop on transistors at all four corners at the mode
 code, with the first integrator drawn, extracted and simulated from its layout in every bench.
 The slow-cold corner is still open: the g bank's reset in p1 is too slow there, the test-mode
 ring decays, and every calibration ends in ERROR. Since the first integrator settles within p2,
-the test-mode ring also decays at ss_hot, and at ff_cold the faster step overshoots, so three of
-six 10 MHz calibrations there end in ERROR.
+the test-mode ring also decays at ss_hot. At ff_cold the summing nodes' wiring coupling to the g
+bank's bottom plates, which nothing offsets there, makes the ring at the 10 MHz codes decay, so
+three of six 10 MHz calibrations there end in ERROR.
 
 ```
             +--------------------------- g bank (-g x2) -----------------------+
@@ -64,6 +65,8 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 | dead_time_short, dead_time_long | 0.3 to 0.6 ns | 0.328 ns ff_cold to 0.578 ns ss_hot (met) | transistors, all four |
 | model_agreement: test-mode ring frequency, model against transistors | within 0.5 % | 0.031 % tt, 0.077 ss_hot, 0.412 ss_cold, 0.075 ff_cold (met) | both, all four |
 | ring_growth: test-mode ring after 1028 clocks | 0.3 to 1.5 times | 1.24 tt, 0.39 ff_cold; **0.27 ss_hot, 0.00017 ss_cold** | transistors, all four |
+| ring_growth_10mhz: the same at G = 59, C2 = 6 | 0.3 to 1.5 times | **1.71 tt, 0.12 ss_hot, 3.7e-16 ss_cold, 0.10 ff_cold** | transistors, all four |
+| model_agreement_10mhz: the ring's frequency at G = 59, C2 = 6 | within 0.5 % | 0.22 % tt, 0.11 ss_cold, 0.08 ff_cold; **1.05 % ss_hot** | both, all four |
 | testmode_ring: D[2] sign changes over 128 clocks | within 2 of 25.6 | 0.63 counts off (met) | transistors, tt |
 | notch_error_2mhz, _5mhz, _10mhz: notch after calibration | within 75 kHz | worst 6.3, 21.0, 42.9 kHz tt; 33.8, 24.9, **88.0** ss_hot; 14.5, 40.9, **253, ERROR in 3 samples** ff_cold; **ERROR at ss_cold** | model, 6 samples a corner |
 | sndr_5mhz: 200 kHz around the calibrated 5 MHz notch, -6 dBFS | at least 62 dB (stretch 66) | 66.7 dB tt, 63.6 ss_hot, 65.7 ff_cold worst; **no figure at ss_cold** | model, 6 samples a corner |

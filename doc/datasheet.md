@@ -200,6 +200,22 @@ extracted, and the model at the same codes, and fits both over the 64 clocks aft
 | ss_cold | 4.8733 MHz | 0.99160 | 0.00017 | 4.8532 MHz | 0.98636 | 0.412 % |
 | ff_cold | 5.0047 MHz | 0.99909 | 0.39 | 5.0010 MHz | 0.99888 | 0.075 % |
 
+The ``testmode_10mhz`` bench does the same at the 10 MHz codes, G = 59 and C2 = 6, where c2 g
+is 1.38 against 0.38 and a share of the step that arrives late moves the radius about four
+times as far (`signoff sim signoff/modulator.toml testmode_10mhz --corner CORNER`, extracted
+first integrator):
+
+| corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
+|---|---|---|---|---|---|---|
+| tt | 9.9835 MHz | 1.0005 | 1.71 | 10.006 MHz | 1.0003 | 0.22 % |
+| ss_hot | 9.7943 MHz | 0.99793 | 0.12 | 9.8975 MHz | 0.99853 | 1.05 % |
+| ss_cold | 9.6832 MHz | 0.96603 | 3.7e-16 | 9.6726 MHz | 0.98558 | 0.11 % |
+| ff_cold | 9.9913 MHz | 0.99780 | 0.10 | 9.9997 MHz | 0.99749 | 0.08 % |
+
+No corner keeps the ring within 0.3 to 1.5 times its start over the count there, and at ss_hot
+the model's ring lies 1.05 % above the transistors', so the terms taken at the 5 MHz codes do
+not carry to the top of the band at that corner.
+
 At tt the transistor ring's count of sign changes of D[2] over 128 clocks lies 0.63 from the
 25.6 expected.
 The 1024-clock count (`make testmode`) takes over two hours on one thread and has not been run
@@ -217,9 +233,15 @@ to the end.
 - At ss_hot x1 loses about 0.56 % a clock in test mode. The settling error used to make up for
   it, and with the step settled the test-mode ring keeps only 0.27 of its start after 1028
   clocks. The cause is not separated.
-- At ff_cold the first integrator's faster step overshoots (the model's e1 is -0.39 % in test
-  mode), which at the 10 MHz codes makes the ring decay, so three of six 10 MHz calibrations
-  end in ERROR and a fourth lands 253 kHz off.
+- The summing nodes of the drawn first integrator couple about 2.4 fF (at G = 59) to the g
+  bank's bottom-plate wiring. That charge enters with g x2 in p2 and leaves in p1 after the c2
+  bank has sampled x1, which acts as a share of the step arriving late with the wrong sign (the
+  model's e1 in test mode is -0.39 % at ff_cold). At ff_cold, where the step settles fully,
+  nothing offsets it, so the ring at the 10 MHz codes decays to 0.10 of its start over the
+  count, three of six 10 MHz calibrations end in ERROR and a fourth lands 253 kHz off. At tt
+  charge from the bank's top-plate switches on the p2 edge offsets it, and the ring there grows
+  to 1.71. Screening the summing nodes restored the ff_cold calibrations but raised the 5 MHz
+  ring at tt to 1.56, over its 1.5 bound, so it is not built.
 - At ss_hot the g bank reads about 3 % short and x1 loses 1.5 % a clock in normal mode, so the
   10 MHz calibration needs G = 60 and the model's SNDR at 10 MHz falls to 56.2 dB in the worst
   sample. The first OTA's clip level there is 0.57 FS, against about 0.8 FS at tt.
