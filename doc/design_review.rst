@@ -227,7 +227,7 @@ listed in ``signoff/pending`` until it lands.
        inside the drawn cell and waits, together with the settle_p2_error fix. The model
        measures l1, l2 and g in each mode, so it reproduces the loss.
      - ``testmode`` bench (transistor and model radius at every corner), row ring_growth;
-       ``model`` bench at ss_cold, where every calibration ends in ERROR; ``loop`` bench (l1,
+       ``model`` bench at ss_cold, where every sample's calibration ends in ERROR; ``loop`` bench (l1,
        l2, pole radius). Still failing at ss_cold.
    * - V12
      - The output common modes settle 2 to 24 mV from VCM at tt, ss_hot and ff_cold, so

@@ -19,8 +19,10 @@ carries the calibration and the long spectra.
 
 This revision runs the whole loop on transistors at all four corners at the model's calibrated
 code, with the first integrator drawn, extracted and simulated from its layout in every bench.
-The slow-cold corner is still open: the g bank's reset in p1 is too slow there, the test-mode
-ring decays, and every calibration ends in ERROR. Since the first integrator settles within p2,
+The slow-cold corner is still open: the g bank's reset in p1 is too slow there and the test-mode
+ring decays. At ss_cold the mismatch samples end in ERROR, but noise on the dead ring can keep
+D[2] changing sign, so a calibration there can also end DONE far off target, and DONE does not
+prove a tuned notch. Since the first integrator settles within p2,
 the test-mode ring also decays at ss_hot. At ff_cold the summing nodes' wiring coupling to the g
 bank's bottom plates, which nothing offsets there, makes the ring at the 10 MHz codes decay, so
 three of six 10 MHz calibrations there end in ERROR.

@@ -50,7 +50,8 @@ waits 128 clocks for the common-mode loops, and then tries each g bit from the M
 asserts CLEAR for 4 clocks and KICK for 1, waits 4 clocks and counts the sign changes of D[2]
 over 1024 clocks. The count is resolved to a quarter from the clocks before the first and after
 the last sign change, and the bit is kept when that reading is at most twice the target. A window
-with no sign change in its last 32 clocks is a dead ring. It is repeated once, and a second dead
+with no sign change in its last 32 clocks is a dead ring. Noise on a decayed ring can keep D[2]
+changing sign, so such a ring is not always seen as dead. A dead ring is repeated once, and a second dead
 ring ends the search with ERROR, with G at the bits kept so far (1 where none was kept, since
 G = 0 would not ring). After the last bit, G and G + 1 are compared and the closer is kept.
 G is never measured past 63, and a target more than three counts (73 kHz) above the reading at
@@ -124,20 +125,29 @@ extracted first integrator, in the `model` bench of one clean-clone `make test`
 
 | corner | 2 MHz before | 2 MHz after | 5 MHz before | 5 MHz after | 10 MHz before | 10 MHz after | G at 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 to 4.3 kHz | 1.8 to 4.3 kHz | 3.5 to 12.9 kHz | 3.5 to 12.9 kHz | 0.4 to 20.9 kHz | 0.4 to 20.9 kHz | 59 |
-| ss_hot | 29.9 to 64.6 kHz | 0.9 to 34.5 kHz | 71.8 to 158.2 kHz | 22.1 to 54.5 kHz | 170 to 355 kHz | 12.1 to 82.7 kHz | 61 to 62 |
-| ss_cold | 73 to 270 kHz | ERROR | 152 to 668 kHz | ERROR | 332 to 1455 kHz | ERROR | ERROR |
-| ff_cold | 1.6 to 12.2 kHz | 1.6 to 12.2 kHz | 3.4 to 28.3 kHz | 3.4 to 28.3 kHz | 5.2 to 46.2 kHz | 5.2 to 46.2 kHz | 59 |
+| tt | 2.4 to 6.3 kHz | 2.4 to 6.3 kHz | 9.5 to 21.0 kHz | 9.5 to 21.0 kHz | 5.1 to 42.9 kHz | 5.1 to 42.9 kHz | 59 |
+| ss_hot | 10.1 to 33.8 kHz | 10.1 to 33.8 kHz | 18.7 to 75.4 kHz | 6.4 to 24.9 kHz | 52.0 to 172.1 kHz | 5.8 to 43.2 kHz in samples 1 to 4; **88.0 and 80.9 kHz in samples 5 and 6 (fail)** | 60 |
+| ss_cold | 35.5 to 223.8 kHz | **ERROR (fail)** | 62.9 to 541.5 kHz | **ERROR (fail)** | 139.8 to 1183 kHz | **ERROR (fail)** | ERROR |
+| ff_cold | 4.6 to 14.5 kHz | 4.6 to 14.5 kHz | 15.1 to 40.9 kHz | 15.1 to 40.9 kHz | 20.7 to 85.6 kHz | **ERROR in samples 1 to 3 (fail)**; 32.4 and 20.7 kHz in samples 4 and 5; **253.0 kHz in sample 6 (fail)** | 59 in samples 4 and 5, 61 in sample 6, ERROR in 1 to 3 |
 
-At tt and ff_cold the nominal codes already land on target, so the calibrator keeps them. At
-ss_hot the g bank reads about 4 % short and the calibration takes G up by 1 to 3 codes. At ss_cold
-the test-mode ring decays (model radius 0.986 to 0.987) and every window is a dead ring, so each
-calibration ends in ERROR. That corner, and ss_hot sample 5 at 10 MHz (82.7 kHz), miss the limit.
+At tt the calibrator keeps the nominal codes in every band and sample. At ff_cold it keeps them
+at 2 and 5 MHz; at 10 MHz it keeps G = 59 in samples 4 and 5, takes G = 61 in sample 6, 253 kHz
+off, and ends in ERROR in samples 1 to 3, where the test-mode ring at the 10 MHz codes decays
+(see Test mode and Known limitations). At ss_hot the g bank reads short: the calibration keeps
+G = 16 at 2 MHz, takes G = 50 at 5 MHz in samples 3 to 6, and G = 60 at 10 MHz in every sample,
+where samples 5 and 6 fail at 88.0 and 80.9 kHz. At ss_cold the test-mode ring decays (model
+radius 0.985 to 0.987). The mismatch samples end in ERROR, but noise on the dead ring can keep
+D[2] changing sign, so a calibration there can also end DONE far off target, and DONE does not
+prove a tuned notch. So the limit fails at ss_cold in every band, at ff_cold in four of six
+10 MHz calibrations and at ss_hot in two.
 
-SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 67.3 to
-68.9 dB at 5 MHz and 62.6 to 66.3 dB at 10 MHz at tt, 62.5 to 65.3 and 57.0 to 63.6 dB at ss_hot,
-and 66.6 to 67.9 and 63.0 to 66.3 dB at ff_cold. The noise in these runs is the .noise estimate
-of the Model section (595 to 614 uFS a clock at x1 at tt), not a periodic noise analysis.
+SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 66.7 to
+68.4 dB at 5 MHz and 62.8 to 66.1 dB at 10 MHz at tt, and 65.7 to 67.8 dB at 5 MHz at ff_cold.
+At ss_hot it is 63.6 to 65.4 dB at 5 MHz; at 10 MHz samples 2 and 4 give 62.7 and 62.9 dB, and
+samples 1, 3, 5 and 6 fail at 61.9, 60.8, 56.2 and 59.5 dB. At 10 MHz at ff_cold samples 4 and 5
+give 64.9 and 62.6 dB, sample 6 fails at 51.0 dB (notch 253 kHz off), and samples 1 to 3 give
+no figure (ERROR). ss_cold gives no figure. The noise in these runs is the .noise estimate of
+the Model section (608 to 616 uFS a clock at x1 at tt), not a periodic noise analysis.
 
 ![Model spectrum at tt, calibrated 5 MHz notch](model_spectrum_tt.png)
 
@@ -154,8 +164,9 @@ figure. In short, in one clean-clone `make test` with the first integrator extra
 loop at the model's calibrated 5 MHz code passes a -6 dBFS tone at 5.078125 MHz within 0.12 dB
 at every corner, uses all five levels and draws 5.34 mW at tt. The normal-mode notch fitted to
 those runs lies 8.4 kHz above 5 MHz at tt, and 4.3 kHz (ss_hot) and 23.2 kHz (ff_cold) under it.
-At ss_cold the calibration ends in ERROR, the loop runs the nominal codes, and its notch lies at
-4.829 MHz. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to
+At ss_cold the mismatch samples end in ERROR, but noise on the dead ring can keep D[2] changing
+sign, so a calibration there can also end DONE far off target, and DONE does not prove a tuned
+notch. The loop there runs the nominal codes, and its notch lies at 4.829 MHz. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to
 0.5 % of its settled value in 8.35 ns at ss_hot and 8.59 ns at ss_cold.
 
 The fitted loop coefficients of those runs agree with the model's block-simulated terms at the
@@ -224,9 +235,12 @@ to the end.
 ## Known limitations
 
 - At ss_cold the g bank's reset in p1 runs with a 2.5 ns time constant and leaves about 4 % of
-  the previous clock's x2 on its plates. The test-mode ring decays (radius 0.9925), every
-  calibration ends in ERROR, and the normal-mode notch lies 260 kHz low. The fix is inside the
-  drawn first integrator and is not built yet.
+  the previous clock's x2 on its plates. The test-mode ring decays (radius 0.99160 on
+  transistors at G = 49, C2 = 2), and the loop at the nominal 5 MHz codes puts its normal-mode
+  notch at 4.829 MHz, 171 kHz low. At ss_cold the mismatch samples end in ERROR, but noise on
+  the dead ring can keep D[2] changing sign, so a calibration there can also end DONE far off
+  target, and DONE does not prove a tuned notch. The fix is inside the drawn first integrator
+  and is not built yet.
 - The first integrator leaves 0.35 % (ss_hot) and 0.38 % (ss_cold) of a 0.5 V step at the end of
   p2 on the extracted cell, against the 0.15 % that the ring needs (0.05 and 0.07 % at tt and
   ff_cold). The crossed corners have not been rerun since it was redrawn.
