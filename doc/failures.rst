@@ -316,8 +316,14 @@ Layout of the first integrator
 - **First OTA's output common mode under vcm after the cascode split.** With 12 cascode units,
   9 fixed and 3 steered, x1 settles 11 to 65 mV under vcm (835 mV at ff_cold), and cm_startup,
   met at ss_cold before, gives no figure at any corner. The steered part is a quarter smaller,
-  so the same imbalance between the sources and half the tail moves the output further. Not
-  mended yet.
+  so the same imbalance between the sources and half the tail moves the output further. On the
+  cmfb bench's extracted netlist (``signoff sim signoff/modulator.toml cmfb``, x1 at the end of
+  p2, drawn 867.5 mV at tt, 888.6 at ss_hot, 873.4 at ss_cold, 835.2 at ff_cold), 6 fixed and 6
+  steered units gave 876.4, 890.5 and 857.5 mV at tt, ss_hot and ff_cold, and 3 fixed and 8
+  steered (11 units) 888.9, 902.0 and 871.7 mV; both runs at ss_cold stopped advancing at
+  0.70 us and gave no figure. About 15 mV of the offset at tt and 20 mV at ff_cold does not
+  shrink with more steered units: the summing nodes' common mode drops about 45 mV at the end
+  of each p2 (charge of the bank's top-plate switches), and the tail follows it. Not mended yet.
 - **Test-mode ring decays at the 10 MHz codes.** On the ``testmode_10mhz`` bench (G = 59,
   C2 = 6, extracted first integrator) the ring keeps 0.10 of its start after 1028 clocks at
   ff_cold (radius 0.9978) and 0.12 at ss_hot (0.99793), while it grows to 1.71 at tt; three of

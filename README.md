@@ -90,9 +90,11 @@ that corner and sample. Rows that are not met, or whose part is not built, are l
 
 The planted faults (a c2 unit transposed, a calibrator bit kept on a strict comparison, g bit
 4's plates tied to bit 3 in the drawn array, and a hold switch on the wrong plate in the layout)
-are all caught. The figures above come from `.ci/run` on a clean clone of this revision, which
-ended SIGNOFF OPEN with every failing item on the pending list in 33.8 minutes on eight cores
-and 246 CPU-minutes. The model's noise is a .noise estimate (80 uVrms in-band at tt, input
+are all caught. The figures above come from `.ci/run` on a clean clone of the revision that
+settled the first integrator within p2, which ended SIGNOFF OPEN with every failing item on the
+pending list in 33.8 minutes on eight cores and 246 CPU-minutes; no circuit has changed since.
+The two rows at the 10 MHz codes come from `signoff sim signoff/modulator.toml testmode_10mhz` at
+each corner on this revision. The model's noise is a .noise estimate (80 uVrms in-band at tt, input
 referred), stated as such.
 
 The first integrator alone (`signoff run signoff/integrator_fe.toml`) passes DRC, LVS and its
