@@ -323,7 +323,8 @@ Layout of the first integrator
   steered (11 units) 888.9, 902.0 and 871.7 mV; both runs at ss_cold stopped advancing at
   0.70 us and gave no figure. About 15 mV of the offset at tt and 20 mV at ff_cold does not
   shrink with more steered units: the summing nodes' common mode drops about 45 mV at the end
-  of each p2 (charge of the bank's top-plate switches), and the tail follows it. Not mended yet.
+  of each p2, when the switches on the summing nodes open, and the tail current, read at the end
+  of p2, is then the higher one of p2. Not mended yet.
 - **Test-mode ring decays at the 10 MHz codes.** On the ``testmode_10mhz`` bench (G = 59,
   C2 = 6, extracted first integrator) the ring keeps 0.10 of its start after 1028 clocks at
   ff_cold (radius 0.9978) and 0.12 at ss_hot (0.99793), while it grows to 1.71 at tt; three of
