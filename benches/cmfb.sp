@@ -26,7 +26,12 @@ crefn vrefn 0 100n
 vcm_source vcm_src 0 0.9
 rcm_out vcm_src vcm 1.5
 ccm vcm 0 100n
-ibias_source vdd ibias_src 10u
+* The bias current comes from a PMOS mirror on the same supply, so it gives
+* 10 uA with the pin more than about 0.25 V under the supply and nothing at
+* it. An ideal 10 uA source behind 10 MOhm held the pin at tens of volts
+* while the bias cell was off, and at ss_cold the simulator stopped where
+* the bias cell pulled it down.
+bbias_source vdd ibias_src i = 5u*(1 + tanh((v(vdd) - v(ibias_src) - 0.15)/0.04))
 rbias_out vdd ibias_src 10Meg
 vbias_meter ibias_src ibias 0
 

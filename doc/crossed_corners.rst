@@ -7,8 +7,9 @@ following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 85
 pairings, and a block can fail at one of them while it passes at all four locked corners. We run
 each block's shortest bench once at ten such crossings, outside CI, with ``make crossed``.
 
-The tables below come from this revision: the first integrator simulated from its extracted
-layout (capacitance only) and every other cell as a schematic with estimated wire loads, as in
+The tables below come from an earlier revision, before every sink of both OTAs moved onto the
+CMFB lines; no bench has run at the crossings since. Those runs simulated the first integrator
+from its extracted layout (capacitance only) and every other cell as a schematic with estimated wire loads, as in
 ``make test``. They were made by ``crossed/run.py``, which ``make crossed`` calls, one group
 of benches at a time (``python3 crossed/run.py --bench BENCH ...``, which calls ``signoff sim
 crossed/crossed.toml BENCH ... --corner ... --samples 0``), two runs at a time beside other work. cmfb was not run at the four skewed

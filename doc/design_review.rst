@@ -233,8 +233,9 @@ listed in ``signoff/pending`` until it lands.
      - The output common modes settle 2 to 24 mV from VCM at tt, ss_hot and ff_cold, so
        cm_startup prints no figure.
      - blocks cm_startup
-     - More common-mode loop gain, paid for within 5.4 mW. Not changed yet.
-     - ``cmfb`` bench, row cm_startup. Still failing.
+     - Every cascode sink on the CMFB line, as 4/0.5 um units whose small gates let the sense
+       caps step the line when the tail current moves between phases; no added current.
+     - ``cmfb`` bench, row cm_startup, at all four corners.
    * - V13
      - The drawn g bank misses five of its six ratio rows, because bottom-plate routes couple to
        the shared top node by amounts that do not scale with the bit.

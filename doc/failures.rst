@@ -314,20 +314,34 @@ Layout of the first integrator
   split) took the ring to 0.19 at ss_hot and 0.27 at ff_cold. It was not kept. The loss at
   ss_hot is not separated yet, and ring_growth is listed as unmet there.
 - **First OTA's output common mode under vcm after the cascode split.** With 12 cascode units,
-  9 fixed and 3 steered, x1 settles 11 to 65 mV under vcm (835 mV at ff_cold), and cm_startup,
-  met at ss_cold before, gives no figure at any corner. The steered part is a quarter smaller,
-  so the same imbalance between the sources and half the tail moves the output further. On the
-  cmfb bench's extracted netlist (``signoff sim signoff/modulator.toml cmfb``, x1 at the end of
-  p2, drawn 867.5 mV at tt, 888.6 at ss_hot, 873.4 at ss_cold, 835.2 at ff_cold), 6 fixed and 6
-  steered units gave 876.4, 890.5 and 857.5 mV at tt, ss_hot and ff_cold, and 3 fixed and 8
-  steered (11 units) 888.9, 902.0 and 871.7 mV; both runs at ss_cold stopped advancing at
-  0.70 us and gave no figure. About 15 mV of the offset at tt and 20 mV at ff_cold does not
-  shrink with more steered units: the summing nodes' common mode drops about 45 mV at the end
-  of each p2, when the switches on the summing nodes open, and the tail current, read at the end
-  of p2, is then the higher one of p2. Not mended yet.
+  9 fixed and 3 steered, x1 settled 11 to 65 mV under vcm at the end of p2 (867.5 mV at tt,
+  888.6 at ss_hot, 873.4 at ss_cold, 835.2 at ff_cold on the ``cmfb`` bench), and cm_startup,
+  met at ss_cold before, gave no figure at any corner. More steered units of the same 8/1 um
+  size only halved the spread (on the bench's extracted netlist, 3 fixed and 8 steered gave
+  888.9, 902.0 and 871.7 mV at tt, ss_hot and ff_cold; all 10 to 12 units steered, 866 to
+  909 mV), and a run of that netlist saved through the phases showed why. The summing nodes'
+  common mode is about 40 mV higher in p2 than in p1, which raises the tail's drain by 30 to
+  40 mV and its current with it, so the sinks need less current in p2. The CMFB line can only
+  step by charge through the sense caps, which are small against the sink gates, and x1 had to
+  move by the step over the sense caps' share of the line: with 10 steered 8/1 units x1 sat
+  15 mV lower at the end of p2 than at the end of p1 at tt and 27 mV lower at ff_cold, though
+  it had settled in both phases. Steered 4/0.5 um units give the same gm for a quarter of the
+  gate: with all 10 units at that size the drop fell to -1 to 8 mV. A 4/0.5 unit carries
+  less than an 8/1 unit at cmfb = vbn, so the count was raised until x1 sat near vcm. The ss_cold
+  runs of every variant stopped at 0.70 us: the bench's ideal 10 uA bias source behind 10 MOhm
+  held the bias pin at about 44 V while the bias cell was off, and the step when it turned on
+  took the time step to 1e-22 s. The bench's source now has a PMOS mirror's compliance under
+  the supply. Fix: both OTAs' cascode currents flow only in steered 4/0.5 um sinks (16.5 units
+  in the first, 34 in the second). On the drawn cell (``signoff sim signoff/modulator.toml
+  cmfb`` at each corner) x1 settles at 899.3 mV at tt, 907.0 at ss_hot, 906.3 at ss_cold and
+  890.9 at ff_cold, x2 at 898.8 to 906.5 mV, and cm_startup is met at all four corners (0 to
+  119.8 ns). The window is narrow: x1's spread over the corners is 16 mV of the 20 mV allowed.
+  The first OTA's gain fell by about 0.8 dB (67.1 dB at ss_hot) with the shorter sinks, and the
+  settling at ss_cold rose from 8.59 to 8.79 ns.
 - **Test-mode ring decays at the 10 MHz codes.** On the ``testmode_10mhz`` bench (G = 59,
   C2 = 6, extracted first integrator) the ring keeps 0.10 of its start after 1028 clocks at
-  ff_cold (radius 0.9978) and 0.12 at ss_hot (0.99793), while it grows to 1.71 at tt; three of
+  ff_cold (radius 0.9978) and 0.12 at ss_hot (0.99793), while it grows to 1.71 at tt (before both
+  OTAs' sinks moved onto the CMFB lines; 0.15, 0.12 and 1.90 since); three of
   six 10 MHz calibrations at ff_cold end in ERROR. The step's overshoot there (up to 0.5 % of a
   500 mV step) has died out by the end of p2, where x1 moves by less than 0.1 mV in the last
   2 ns. Each clock of a 42-clock run of
@@ -375,6 +389,17 @@ Layout of the first integrator
 Benches and measurements
 ------------------------
 
+- **Ring bench stuck in its operating point.** With every sink of both OTAs on the CMFB lines,
+  the operating point of the ``testmode`` ring at ff_cold failed every stepping method, and the
+  transient operating point ran past the bench's 30 minutes (first full run of that revision).
+  The ring decks now take the settle bench's 1 Tohm shunt and iteration limits, with which
+  source stepping converges.
+- **Planted layout fault read as a bench error.** Under a layout fault signoff's LVS match
+  fails, so the extracted nets keep no schematic names, and the model bench's DC servo on the
+  first OTA's CMFB line (``xota_cmfb``) was left open. With every sink on that line the swing
+  ramp clipped at 0.58 FS and the bench stopped before model_g_test, so the fault counted as not
+  caught. The drawn cell now labels that net ``xota_cmfb`` in its top cell, and the fault reads
+  -16.0 % on model_g_test.
 - **Swing ramp read as garbled.** The model's swing measurement required the output to rise at
   80 % of the ramp's points up to its largest value, and counted the clipped plateau, where the
   output is flat within the solver's tolerance. With the g bit 4 fault planted, 79.9 % of the

@@ -483,6 +483,7 @@ proc route {ports} {
 
 # DRAWING
 proc draw {plan ports} {
+    global probes
     global rows track_pitch stub_width
     set channel_y [dict get $plan channel_y]
     set slots [dict get $plan slots]
@@ -659,6 +660,9 @@ proc draw {plan ports} {
         if {[lsearch -exact $ports $net] >= 0} {
             box values [U [expr {$x - 0.2}]] [U $y1] [U [expr {$x + 0.2}]] [U [expr {$y1 + 0.4}]]
             label $net c metal4
+        } elseif {[dict exists $probes $net]} {
+            box values [U [expr {$x - 0.2}]] [U $y1] [U [expr {$x + 0.2}]] [U [expr {$y1 + 0.4}]]
+            label [dict get $probes $net] c metal4
         }
     }
 
@@ -671,10 +675,21 @@ proc draw {plan ports} {
         if {[lsearch -exact $ports $net] >= 0} {
             box values [U [expr {$tx - 0.2}]] [U [expr {$y2 - 0.6}]] [U [expr {$tx + 0.2}]] [U [expr {$y2 - 0.2}]]
             label $net c metal4
+        } elseif {[dict exists $probes $net]} {
+            box values [U [expr {$tx - 0.2}]] [U [expr {$y2 - 0.6}]] [U [expr {$tx + 0.2}]] [U [expr {$y2 - 0.2}]]
+            label [dict get $probes $net] c metal4
         }
     }
     return $xoff
 }
+
+# PROBES
+# Internal nets labelled with their flattened schematic names. signoff
+# renames the extracted nets from the LVS match, but under a layout fault
+# only labelled nets keep a name, and the model bench's DC servo reaches the
+# first OTA's CMFB line as xota_cmfb. Every cascode sink hangs on that line,
+# so an open servo leaves the OTA without a common mode.
+set probes [dict create cmfb xota_cmfb]
 
 # PORTS
 set ports {up un x2p x2n sump sumn gatep gaten outp outn vcm g5 g4 g3 g2 g1 g0 test clear
@@ -716,12 +731,10 @@ fet_row ota_n vss {
     inn_b    nfet_01v8_lvt 100  0.3  2  fold_b gatep tail
     inp_b    nfet_01v8_lvt 100  0.3  2  fold_a gaten tail
     tail_b   nfet_01v8     388  1    8  tail vbn vss
-    sink_a   nfet_01v8     72   1    2  sink_a vbn vss
-    cm_a     nfet_01v8     24   1    1  sink_a cmfb vss
+    cm_a     nfet_01v8     66   0.5  2  sink_a cmfb vss
     nc_a     nfet_01v8     62   0.35 2  outn vbnc sink_a
     nc_b     nfet_01v8     62   0.35 2  outp vbnc sink_b
-    cm_b     nfet_01v8     24   1    1  sink_b cmfb vss
-    sink_b   nfet_01v8     72   1    2  sink_b vbn vss
+    cm_b     nfet_01v8     66   0.5  2  sink_b cmfb vss
     i2n      nfet_01v8     1    0.15 1  ota_p2b p2 vss
     rnc      nfet_01v8_lvt 0.5  0.15 1  vbn p2 fly_n_c
     fnc      nfet_01v8_lvt 0.5  0.15 1  cmfb p1 fly_n_c

@@ -5,8 +5,11 @@
 * about 480 uA in its tail, for its own load: Ci2 and the summer in p1, the
 * g bank's bottom plates in p2. In p2 it must return x2 quickly after the
 * g bank's kick, and there its feedback factor is Ci2 of 0.2 pF against its
-* own gates, so its input pair is narrower than the first OTA's.
-xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.45 hold=10 pair=106 tail=85 sink=14 steer=4
+* own gates, so its input pair is narrower than the first OTA's. Its
+* cascodes keep 18 bias units of the PMOS source (scale applied), which 33
+* steered 4/0.5 um sink units carry with cmfb near vbn: with 30, x2 sat 6 to
+* 8 mV above vcm in the cmfb bench.
+xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.45 hold=10 pair=106 tail=85 steer=34
 * Bottom plates of the OTA's CMFB capacitors, about 6 % of each. They sit on
 * nodes inside xota because ota holds no estimates of its own (it is drawn
 * and extracted in the first integrator).

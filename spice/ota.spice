@@ -1,10 +1,10 @@
-.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20 pair=200 tail=97 sink=9 steer=3
+.subckt ota inp inn outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss scale=1 hold=20 pair=200 tail=97 steer=16.5
 * Sizes are those of the first integrator (scale = 1). The second integrator
 * takes scale = 0.45, every width and capacitor in proportion, for less than
 * half the current and gm against its lighter load. hold is the side of each
-* hold capacitor in um, pair the width of each input device in um, and tail,
-* sink and steer count bias units in the tail, the fixed sinks and the
-* CMFB-steered sinks. Currents below are at scale = 1 and the typical corner.
+* hold capacitor in um, pair the width of each input device in um, tail
+* counts bias units in the tail and steer counts the CMFB-steered sink units
+* (4/0.5 um each). Currents below are at scale = 1 and the typical corner.
 * In p1 the flying CMFB caps and the hold capacitors sit on the outputs, and
 * in p2 the flying caps are recharged.
 
@@ -38,16 +38,19 @@ xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7
 * NMOS CASCODES AND SINKS
 xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
 xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
-* The cascode current, sink + steer units: sink fixed on vbn and steer on
-* the CMFB line, which keeps the gate load on cmfb small enough for the
-* flying caps to move it quickly. The sum must equal the PMOS source less
-* half the tail with cmfb at vbn, because the output common mode settles at
-* vcm plus cmfb - vbn: with 14 units where 16.5 were needed, the extracted
-* first integrator's outputs sat 40 to 60 mV above vcm.
-xm_sink_a sink_a vbn vss vss sky130_fd_pr__nfet_01v8 w={8*sink*scale} l=1 ad={2.32*sink*scale} as={2.32*sink*scale} pd={(16*sink+0.6)*scale} ps={(16*sink+0.6)*scale}
-xm_sink_b sink_b vbn vss vss sky130_fd_pr__nfet_01v8 w={8*sink*scale} l=1 ad={2.32*sink*scale} as={2.32*sink*scale} pd={(16*sink+0.6)*scale} ps={(16*sink+0.6)*scale}
-xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={8*steer*scale} l=1 ad={2.32*steer*scale} as={2.32*steer*scale} pd={(16*steer+0.6)*scale} ps={(16*steer+0.6)*scale}
-xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={8*steer*scale} l=1 ad={2.32*steer*scale} as={2.32*steer*scale} pd={(16*steer+0.6)*scale} ps={(16*steer+0.6)*scale}
+* The whole cascode current flows in sinks on the CMFB line; there is no
+* fixed part on vbn. Between the phases the tail current moves with the
+* summing nodes' common mode (about 40 mV), and the sinks must follow it by
+* a step on cmfb that the sense caps can make only if they are large against
+* the sink gates: the output moves by that step over their ratio. With
+* 8/1 um units on cmfb (9 fixed and 3 steered, or all 12 steered) x1 sat up
+* to 27 mV lower at the end of p2 than at the end of p1 on the extracted
+* first integrator. 4/0.5 um units give the same gm per unit of current for a
+* quarter of the gate, so the step comes through with little loss. At cmfb =
+* vbn a 4/0.5 unit carries less than an 8/1 unit, so 18 of them (about 150 uA,
+* the PMOS source less half the tail) put the outputs near vcm.
+xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={4*steer*scale} l=0.5 ad={1.16*steer*scale} as={1.16*steer*scale} pd={(8*steer+0.6)*scale} ps={(8*steer+0.6)*scale}
+xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={4*steer*scale} l=0.5 ad={1.16*steer*scale} as={1.16*steer*scale} pd={(8*steer+0.6)*scale} ps={(8*steer+0.6)*scale}
 
 * LOCAL CLOCK COMPLEMENTS
 xm_i1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

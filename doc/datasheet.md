@@ -108,8 +108,8 @@ The noise injected at x1 and x2 each clock is a .noise estimate, since ngspice h
 noise analysis (`benches/blocks/noise.sp`). Each integrator is held in its integrating phase at
 DC, the OTA's input density at 5 MHz is taken as white and integrated through the closed loop's
 gain to the output, and kT/C of the branches that sample onto each integrator is added at the
-corner's temperature from the simulated ratios at G = 49 and C2 = 2. At tt this gives 600 uFS a
-clock at x1 and 262 uFS at x2, or 79 uVrms in-band referred to the input, 38 uV of it kT/C.
+corner's temperature from the simulated ratios at G = 49 and C2 = 2. At tt this gives 589 uFS a
+clock at x1 and 278 uFS at x2, or 81 uVrms in-band referred to the input, 38 uV of it kT/C.
 Flicker noise is left out. The clip level of each integrator is the differential output at which
 its OTA's incremental gain has fallen to half, from a ramp driven through the capacitive
 feedback (`benches/blocks/swing.sp`): 0.81 FS on x1 and 0.78 FS on x2 at tt. The block
@@ -120,67 +120,73 @@ simulations take about 2.5 CPU-minutes a run.
 The table gives the distance of the model's normal-mode notch from the target before calibration
 (at the band plan's nominal G) and after it, over the 6 fixed-seed mismatch samples of each corner.
 Every figure comes from the model with its terms simulated at that corner and sample on the
-extracted first integrator, in the `model` bench of one clean-clone `make test`
-(`signoff run signoff/modulator.toml`). The limit after calibration is 75 kHz.
+extracted first integrator, in the `model` bench of one `signoff run signoff/modulator.toml` of
+this revision (the run that `make test` makes). The limit after calibration is 75 kHz.
 
 | corner | 2 MHz before | 2 MHz after | 5 MHz before | 5 MHz after | 10 MHz before | 10 MHz after | G at 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 2.4 to 6.3 kHz | 2.4 to 6.3 kHz | 9.5 to 21.0 kHz | 9.5 to 21.0 kHz | 5.1 to 42.9 kHz | 5.1 to 42.9 kHz | 59 |
-| ss_hot | 10.1 to 33.8 kHz | 10.1 to 33.8 kHz | 18.7 to 75.4 kHz | 6.4 to 24.9 kHz | 52.0 to 172.1 kHz | 5.8 to 43.2 kHz in samples 1 to 4; **88.0 and 80.9 kHz in samples 5 and 6 (fail)** | 60 |
-| ss_cold | 35.5 to 223.8 kHz | **ERROR (fail)** | 62.9 to 541.5 kHz | **ERROR (fail)** | 139.8 to 1183 kHz | **ERROR (fail)** | ERROR |
-| ff_cold | 4.6 to 14.5 kHz | 4.6 to 14.5 kHz | 15.1 to 40.9 kHz | 15.1 to 40.9 kHz | 20.7 to 85.6 kHz | **ERROR in samples 1 to 3 (fail)**; 32.4 and 20.7 kHz in samples 4 and 5; **253.0 kHz in sample 6 (fail)** | 59 in samples 4 and 5, 61 in sample 6, ERROR in 1 to 3 |
+| tt | 2.9 to 7.9 kHz | 2.9 to 7.9 kHz | 8.6 to 28.4 kHz | 8.6 to 28.4 kHz | 2.5 to 58.4 kHz | 2.5 to 58.4 kHz | 59 |
+| ss_hot | 14.8 to 32.6 kHz | 14.8 to 32.6 kHz | 30.3 to 78.6 kHz | 12.9 to 27.9 kHz | 77.4 to 168.1 kHz | 1.5 to 65.9 kHz in samples 1, 2, 4, 5 and 6; **85.1 kHz in sample 3 (fail)** | 60 |
+| ss_cold | 70.8 to 117.3 kHz | **ERROR in samples 1 to 4 and 6; 502.8 kHz in sample 5 (DONE at G = 28) (fail)** | 139.7 to 257.7 kHz | **ERROR (fail)** | 299.4 to 559.1 kHz | **ERROR (fail)** | ERROR |
+| ff_cold | 6.2 to 12.9 kHz | 6.2 to 12.9 kHz | 13.7 to 38.6 kHz | 13.7 to 38.6 kHz | 8.0 to 67.8 kHz | 8.0 to 67.8 kHz in samples 1 and 3 to 6; **ERROR in sample 2 (fail)** | 59, ERROR in sample 2 |
 
 At tt the calibrator keeps the nominal codes in every band and sample. At ff_cold it keeps them
-at 2 and 5 MHz; at 10 MHz it keeps G = 59 in samples 4 and 5, takes G = 61 in sample 6, 253 kHz
-off, and ends in ERROR in samples 1 to 3, where the test-mode ring at the 10 MHz codes decays
-(see Test mode and Known limitations). At ss_hot the g bank reads short: the calibration keeps
-G = 16 at 2 MHz, takes G = 50 at 5 MHz in samples 3 to 6, and G = 60 at 10 MHz in every sample,
-where samples 5 and 6 fail at 88.0 and 80.9 kHz. At ss_cold the test-mode ring decays (model
-radius 0.985 to 0.987). The mismatch samples end in ERROR, but noise on the dead ring can keep
-D[2] changing sign, so a calibration there can also end DONE far off target, and DONE does not
-prove a tuned notch. So the limit fails at ss_cold in every band, at ff_cold in four of six
-10 MHz calibrations and at ss_hot in two.
+at 2 and 5 MHz, and at 10 MHz it keeps G = 59 in five samples and ends in ERROR in sample 2,
+where the test-mode ring at the 10 MHz codes decays (see Test mode and Known limitations). At
+ss_hot the g bank reads short: the calibration keeps G = 16 at 2 MHz, takes G = 50 at 5 MHz and
+G = 60 at 10 MHz in every sample, where sample 3 fails at 85.1 kHz. At ss_cold the test-mode
+ring decays (model radius 0.986 at the nominal sample). Five samples end in ERROR at 2 MHz, and
+sample 5 shows what noise on the dead ring can do: D[2] kept changing sign, the 2 MHz calibration
+ended DONE at G = 28, 502.8 kHz off, and the 5 MHz one then ended in ERROR. DONE does not prove a
+tuned notch there. So the limit fails at ss_cold in every band, at ff_cold in one of six 10 MHz
+calibrations and at ss_hot in one.
 
-SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 66.7 to
-68.4 dB at 5 MHz and 62.8 to 66.1 dB at 10 MHz at tt, and 65.7 to 67.8 dB at 5 MHz at ff_cold.
-At ss_hot it is 63.6 to 65.4 dB at 5 MHz; at 10 MHz samples 2 and 4 give 62.7 and 62.9 dB, and
-samples 1, 3, 5 and 6 fail at 61.9, 60.8, 56.2 and 59.5 dB. At 10 MHz at ff_cold samples 4 and 5
-give 64.9 and 62.6 dB, sample 6 fails at 51.0 dB (notch 253 kHz off), and samples 1 to 3 give
-no figure (ERROR). ss_cold gives no figure. The noise in these runs is the .noise estimate of
-the Model section (608 to 616 uFS a clock at x1 at tt), not a periodic noise analysis.
+SNDR in 200 kHz around the calibrated notch with a -6 dBFS tone, from the same runs, is 66.4 to
+68.2 dB at 5 MHz and 62.6 to 65.9 dB at 10 MHz at tt, and 65.4 to 67.7 dB at 5 MHz at ff_cold.
+At ss_hot it is 63.3 to 65.7 dB at 5 MHz; at 10 MHz samples 1, 2 and 6 give 62.8, 63.4 and
+63.6 dB, and samples 3, 4 and 5 fail at 58.7, 60.4 and 60.3 dB. At 10 MHz at ff_cold samples 1, 3,
+4 and 6 give 65.6, 62.1, 65.4 and 63.1 dB, sample 5 fails at 59.5 dB (notch 67.8 kHz off), and
+sample 2 gives no figure (ERROR). ss_cold gives no figure. The noise in these runs is the .noise estimate of
+the Model section (611 to 635 uFS a clock at x1 over the tt samples), not a periodic noise analysis.
 
 ![Model spectrum at tt, calibrated 5 MHz notch](model_spectrum_tt.png)
 
 The spectrum is the 65,536-clock run of the model at tt with the terms of the nominal sample,
-the model_g_test run of the last clean-clone `make test` (the same bench that `make run` calls
-with `signoff sim signoff/modulator.toml model --corner tt --samples 0`), drawn by
-`python3 -m model.plot`. It gives 68.1 dB of SNDR in the 200 kHz band, and 64.6 dB at the
-calibrated 10 MHz notch.
+drawn by `python3 -m model.plot` from the model_g_test run of a `make test` on the revision
+before both OTAs' sinks moved onto the CMFB lines (the same bench that `make run` calls with
+`signoff sim signoff/modulator.toml model --corner tt --samples 0`). That run gave 68.1 dB of
+SNDR in the 200 kHz band, and the plot has not been redrawn; this revision's run of the same
+bench gives 67.7 dB, and 65.6 dB at the calibrated 10 MHz notch.
 
 ## Performance
 
 The table of results is kept once, in the README, with the corners and the run that made each
-figure. In short, in one clean-clone `make test` with the first integrator extracted, the whole
-loop at the model's calibrated 5 MHz code passes a -6 dBFS tone at 5.078125 MHz within 0.12 dB
-at every corner, uses all five levels and draws 5.34 mW at tt. The normal-mode notch fitted to
-those runs lies 8.4 kHz above 5 MHz at tt, and 4.3 kHz (ss_hot) and 23.2 kHz (ff_cold) under it.
+figure. In short, in one `signoff run signoff/modulator.toml` of this revision with the first
+integrator extracted, the whole loop at the model's calibrated 5 MHz code passes a -6 dBFS tone
+at 5.078125 MHz within 0.16 dB at every corner, uses all five levels and draws 5.34 mW at tt. The
+normal-mode notch fitted to those runs lies 7.8 kHz (tt) and 6.3 kHz (ss_hot) above 5 MHz and
+16.1 kHz under it at ff_cold.
 At ss_cold the mismatch samples end in ERROR, but noise on the dead ring can keep D[2] changing
 sign, so a calibration there can also end DONE far off target, and DONE does not prove a tuned
-notch. The loop there runs the nominal codes, and its notch lies at 4.829 MHz. The OTA rows hold at every corner, and the first integrator settles a 0.5 V step to
-0.5 % of its settled value in 8.35 ns at ss_hot and 8.59 ns at ss_cold.
+notch. The loop there runs the nominal codes, and its notch lies at 4.816 MHz. The OTA rows hold at
+every corner, and the first integrator settles a 0.5 V step to 0.5 % of its settled value in
+8.44 ns at ss_hot and 8.79 ns at ss_cold. After a 1 us supply ramp both integrators' output
+common modes lie within 10 mV of VCM at the end of p2 at every corner (x1 890.9 mV at ff_cold to
+907.0 mV at ss_hot, x2 898.8 to 906.5 mV; ``cmfb`` bench), which leaves x1 about 1 mV of margin
+at ff_cold and 3 mV at ss_hot.
 
 The fitted loop coefficients of those runs agree with the model's block-simulated terms at the
-same corner within 2 % everywhere (largest difference: g, 1.2 % at ss_cold):
+same corner within 2 % everywhere (largest difference: g, 1.97 % at ff_cold):
 
 | corner | g, model / loop | c1, model / loop | l1, model / loop | l2, model / loop |
 |---|---|---|---|---|
-| tt (G 49) | 1.534 / 1.520 | 0.999 / 0.990 | 0.997 / 0.990 | 1.000 / 0.997 |
-| ss_hot (G 50) | 1.531 / 1.517 | 0.990 / 0.988 | 0.986 / 0.985 | 1.002 / 1.003 |
-| ss_cold (G 49) | 1.388 / 1.406 | 0.997 / 0.990 | 0.948 / 0.948 | 1.003 / 1.003 |
-| ff_cold (G 49) | 1.525 / 1.524 | 0.996 / 0.991 | 0.995 / 0.991 | 1.000 / 1.003 |
+| tt (G 49) | 1.537 / 1.518 | 0.998 / 0.990 | 0.997 / 0.989 | 1.000 / 0.997 |
+| ss_hot (G 50) | 1.533 / 1.518 | 0.990 / 0.987 | 0.985 / 0.984 | 1.002 / 1.000 |
+| ss_cold (G 49) | 1.380 / 1.396 | 0.997 / 0.990 | 0.947 / 0.947 | 1.003 / 1.003 |
+| ff_cold (G 49) | 1.550 / 1.520 | 0.993 / 0.989 | 0.994 / 0.988 | 1.000 / 1.000 |
 
 The model's terms are those of the ``testmode`` bench (nominal sample), scaled to the loop's G at
-ss_hot, and the loop's are those of the ``loop`` bench, both in the same `make test`.
+ss_hot, and the loop's are those of the ``loop`` bench, both in the same run.
 
 ![Whole-loop output spectrum at tt](loop_spectrum_tt.png)
 
@@ -206,10 +212,10 @@ extracted, and the model at the same codes, and fits both over the 64 clocks aft
 
 | corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
 |---|---|---|---|---|---|---|
-| tt | 5.0095 MHz | 1.00021 | 1.24 | 5.0080 MHz | 0.99995 | 0.031 % |
-| ss_hot | 4.9622 MHz | 0.99871 | 0.27 | 4.9583 MHz | 0.99819 | 0.077 % |
-| ss_cold | 4.8733 MHz | 0.99160 | 0.00017 | 4.8532 MHz | 0.98636 | 0.412 % |
-| ff_cold | 5.0047 MHz | 0.99909 | 0.39 | 5.0010 MHz | 0.99888 | 0.075 % |
+| tt | 5.0066 MHz | 1.00015 | 1.17 | 5.0048 MHz | 0.99990 | 0.036 % |
+| ss_hot | 4.9620 MHz | 0.99857 | 0.23 | 4.9584 MHz | 0.99817 | 0.073 % |
+| ss_cold | 4.8626 MHz | 0.99125 | 0.00012 | 4.8437 MHz | 0.98626 | 0.388 % |
+| ff_cold | 5.0034 MHz | 0.99922 | 0.45 | 5.0014 MHz | 0.99886 | 0.038 % |
 
 The ``testmode_10mhz`` bench does the same at the 10 MHz codes, G = 59 and C2 = 6, where c2 g
 is 1.38 against 0.38 and a share of the step that arrives late moves the radius about four
@@ -218,13 +224,13 @@ first integrator):
 
 | corner | transistor ring | radius | after 1028 clocks | model ring | model radius | difference |
 |---|---|---|---|---|---|---|
-| tt | 9.9835 MHz | 1.0005 | 1.71 | 10.006 MHz | 1.0003 | 0.22 % |
-| ss_hot | 9.7943 MHz | 0.99793 | 0.12 | 9.8975 MHz | 0.99853 | 1.05 % |
-| ss_cold | 9.6832 MHz | 0.96603 | 3.7e-16 | 9.6726 MHz | 0.98558 | 0.11 % |
-| ff_cold | 9.9913 MHz | 0.99780 | 0.10 | 9.9997 MHz | 0.99749 | 0.08 % |
+| tt | 9.9732 MHz | 1.00062 | 1.90 | 9.9978 MHz | 1.00039 | 0.25 % |
+| ss_hot | 9.7910 MHz | 0.99793 | 0.12 | 9.8963 MHz | 0.99869 | 1.08 % |
+| ss_cold | 9.6482 MHz | 0.96623 | 4.6e-16 | 9.6512 MHz | 0.98557 | 0.03 % |
+| ff_cold | 9.9833 MHz | 0.99813 | 0.15 | 9.9995 MHz | 0.99770 | 0.16 % |
 
 No corner keeps the ring within 0.3 to 1.5 times its start over the count there, and at ss_hot
-the model's ring lies 1.05 % above the transistors', so the terms taken at the 5 MHz codes do
+the model's ring lies 1.08 % above the transistors', so the terms taken at the 5 MHz codes do
 not carry to the top of the band at that corner.
 
 At tt the transistor ring's count of sign changes of D[2] over 128 clocks lies 0.63 from the
@@ -235,33 +241,30 @@ to the end.
 ## Known limitations
 
 - At ss_cold the g bank's reset in p1 runs with a 2.5 ns time constant and leaves about 4 % of
-  the previous clock's x2 on its plates. The test-mode ring decays (radius 0.99160 on
+  the previous clock's x2 on its plates. The test-mode ring decays (radius 0.99125 on
   transistors at G = 49, C2 = 2), and the loop at the nominal 5 MHz codes puts its normal-mode
-  notch at 4.829 MHz, 171 kHz low. At ss_cold the mismatch samples end in ERROR, but noise on
-  the dead ring can keep D[2] changing sign, so a calibration there can also end DONE far off
-  target, and DONE does not prove a tuned notch. The fix is inside the drawn first integrator
+  notch at 4.816 MHz, 184 kHz low. At ss_cold the mismatch samples end in ERROR, except that in
+  sample 5 noise on the dead ring kept D[2] changing sign and the 2 MHz calibration ended DONE
+  at G = 28, 502.8 kHz off target: DONE does not prove a tuned notch there. The fix is inside the drawn first integrator
   and is not built yet.
-- The first integrator leaves 0.35 % (ss_hot) and 0.38 % (ss_cold) of a 0.5 V step at the end of
-  p2 on the extracted cell, against the 0.15 % that the ring needs (0.05 and 0.07 % at tt and
+- The first integrator leaves 0.36 % (ss_hot) and 0.43 % (ss_cold) of a 0.5 V step at the end of
+  p2 on the extracted cell, against the 0.15 % that the ring needs (0.06 and 0.05 % at tt and
   ff_cold). The crossed corners have not been rerun since it was redrawn.
 - At ss_hot x1 loses about 0.56 % a clock in test mode. The settling error used to make up for
-  it, and with the step settled the test-mode ring keeps only 0.27 of its start after 1028
+  it, and with the step settled the test-mode ring keeps only 0.23 of its start after 1028
   clocks. The cause is not separated.
 - The summing nodes of the drawn first integrator couple about 2.4 fF (at G = 59) to the g
   bank's bottom-plate wiring. That charge enters with g x2 in p2 and leaves in p1 after the c2
   bank has sampled x1, which acts as a share of the step arriving late with the wrong sign (the
   model's e1 in test mode is -0.39 % at ff_cold). At ff_cold, where the step settles fully,
-  nothing offsets it, so the ring at the 10 MHz codes decays to 0.10 of its start over the
-  count, three of six 10 MHz calibrations end in ERROR and a fourth lands 253 kHz off. At tt
-  charge from the bank's top-plate switches on the p2 edge offsets it, and the ring there grows
-  to 1.71. Screening the summing nodes restored the ff_cold calibrations but raised the 5 MHz
+  nothing offsets it, so the ring at the 10 MHz codes decays to 0.15 of its start over the
+  count, and one of six 10 MHz calibrations ends in ERROR. At tt charge from the bank's top-plate
+  switches on the p2 edge offsets it, and the ring there grows to 1.90. Screening the summing nodes restored the ff_cold calibrations but raised the 5 MHz
   ring at tt to 1.56, over its 1.5 bound, so it is not built.
 - At ss_hot the g bank reads about 3 % short and x1 loses 1.5 % a clock in normal mode, so the
-  10 MHz calibration needs G = 60 and the model's SNDR at 10 MHz falls to 56.2 dB in the worst
-  sample. The first OTA's clip level there is 0.57 FS, against about 0.8 FS at tt.
+  10 MHz calibration needs G = 60 and the model's SNDR at 10 MHz falls to 58.7 dB in the worst
+  sample. The first OTA's clip level there is 0.55 to 0.58 FS, against 0.78 to 0.81 FS at tt.
 - The g bits of the drawn bank miss their ratio rows, because their routes couple to the shared
   top plates by amounts that do not scale with the bit.
-- The output common modes settle 11 to 65 mV under VCM on x1 and up to 14 mV from it on x2, so
-  cm_startup gives no figure at any corner.
 - The model's noise is a .noise estimate without flicker noise, since ngspice has no periodic
   noise analysis.
