@@ -17,10 +17,8 @@
 * let the 0.13 ns step skip over the comparators' regeneration, and D[2]
 * then made wrong decisions in the ring.
 .option klu reltol=1e-3
-* With every sink of both OTAs on the CMFB lines, the operating point at
-* ff_cold failed every stepping method and the transient operating point
-* ran past the bench's 30 minutes. A 1 Tohm shunt on every node (far too
-* weak to move a ring of a few microseconds) and these iteration limits let
-* source stepping converge, as in the settle bench.
+* A 1 Tohm shunt on every node (far too weak to move the ring) and these
+* iteration limits let source stepping find the operating point at ff_cold,
+* as in the settle bench.
 .option rshunt=1e12 itl1=500 gminsteps=40
 

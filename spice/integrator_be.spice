@@ -6,9 +6,8 @@
 * g bank's bottom plates in p2. In p2 it must return x2 quickly after the
 * g bank's kick, and there its feedback factor is Ci2 of 0.2 pF against its
 * own gates, so its input pair is narrower than the first OTA's. Its
-* cascodes keep 18 bias units of the PMOS source (scale applied), which 33
-* steered 4/0.5 um sink units carry with cmfb near vbn: with 30, x2 sat 6 to
-* 8 mV above vcm in the cmfb bench.
+* cascodes keep 18 bias units of the PMOS source (scale applied), which 34
+* steered 4/0.5 um sink units carry with x2 near vcm.
 xota gaten gatep outp outn vcm p1 p2 vbn vbnc vbp vbpc vdd vss ota scale=0.45 hold=10 pair=106 tail=85 steer=34
 * Bottom plates of the OTA's CMFB capacitors, about 6 % of each. They sit on
 * nodes inside xota because ota holds no estimates of its own (it is drawn

@@ -38,17 +38,12 @@ xm_pc_b outp vbpc fold_b vdd sky130_fd_pr__pfet_01v8 w={99*scale} l=0.5 ad={28.7
 * NMOS CASCODES AND SINKS
 xm_nc_a outn vbnc sink_a vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
 xm_nc_b outp vbnc sink_b vss sky130_fd_pr__nfet_01v8 w={62*scale} l=0.35 ad={18*scale} as={18*scale} pd={124.6*scale} ps={124.6*scale}
-* The whole cascode current flows in sinks on the CMFB line; there is no
-* fixed part on vbn. Between the phases the tail current moves with the
-* summing nodes' common mode (about 40 mV), and the sinks must follow it by
-* a step on cmfb that the sense caps can make only if they are large against
-* the sink gates: the output moves by that step over their ratio. With
-* 8/1 um units on cmfb (9 fixed and 3 steered, or all 12 steered) x1 sat up
-* to 27 mV lower at the end of p2 than at the end of p1 on the extracted
-* first integrator. 4/0.5 um units give the same gm per unit of current for a
-* quarter of the gate, so the step comes through with little loss. At cmfb =
-* vbn a 4/0.5 unit carries less than an 8/1 unit, so 18 of them (about 150 uA,
-* the PMOS source less half the tail) put the outputs near vcm.
+* The whole cascode current flows in sinks on the CMFB line, none fixed on
+* vbn. The tail current moves with the summing nodes' common mode between
+* the phases, and the sense caps can step cmfb to follow it only if they are
+* large against the sink gates. A 4/0.5 um unit gives an 8/1 unit's gm for a
+* quarter of its gate. It carries less than an 8/1 unit at cmfb = vbn, so 16.5
+* units (the PMOS source less half the tail, about 150 uA) put x1 near vcm.
 xm_cm_a sink_a cmfb vss vss sky130_fd_pr__nfet_01v8 w={4*steer*scale} l=0.5 ad={1.16*steer*scale} as={1.16*steer*scale} pd={(8*steer+0.6)*scale} ps={(8*steer+0.6)*scale}
 xm_cm_b sink_b cmfb vss vss sky130_fd_pr__nfet_01v8 w={4*steer*scale} l=0.5 ad={1.16*steer*scale} as={1.16*steer*scale} pd={(8*steer+0.6)*scale} ps={(8*steer+0.6)*scale}
 
