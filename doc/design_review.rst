@@ -366,6 +366,17 @@ The ``testmode_10mhz`` bench, added after both runs, took 22 CPU-minutes over it
 corners in ``signoff sim`` runs on the same revision (77 clocks of transistor ring and the block
 simulations of the model, 297 to 415 s a corner).
 
+The clean-clone CI of the revision that moved both OTAs' sinks onto the CMFB lines took 3432 s
+on the machine it ran on; its CPU-minutes were not summed. On the next machine, a ``signoff run
+signoff/modulator.toml`` of the same netlists (the next commit changed comments only) was
+stopped after 62 minutes, before the cmfb, testmode_10mhz, settle, quantizer, mismatch and fault
+runs had finished. Its four loop runs took 192.5 minutes (44.9 to 51.3 each), its four testmode
+runs 83.0 and 24 model runs 178.0, against 68.1, 27.3 and 64.7 in the table above, so CI is over
+its 400 CPU-minute budget on such a machine (listed in ``signoff/pending`` as ci_cpu). The model's
+resonator and ratio decks, run alone on that machine at ff_cold, took 193 and 92 s, and those of
+the revision before the sink change 169 and 97 s, so the time moved with the machine and its
+load, not with the netlists.
+
 The three planted faults of the models configuration took 158 s (142 s on the settling revision), the first integrator's own
 configuration about a minute. The 300-clock runs took half the 26 to 32 minutes that earlier
 sessions measured, with the same solver settings (KLU, reltol=1e-3, 0.13 ns maximum step). Those

@@ -374,6 +374,27 @@ Layout of the first integrator
      wide (15 cascode units): the 10 MHz radius 0.99969 at ff_cold and 0.99967 at ss_hot, tt
      unchanged at 1.00211. A faster second OTA (scale 0.55) instead lowered ss_hot's to
      0.99747. Not kept.
+  4. Against comparator 2's offset instead of the ring. The ff_cold calibration that ends in
+     ERROR (sample 2) stops on the trial at G = 56, whose ring falls under comparator 2's
+     test-mode threshold of -0.052 FS in that sample before the window closes. Runs of the
+     model on that sample's terms ended DONE at G = 59, 63.7 kHz off, with that threshold
+     halved, and also with e1 in test mode at -0.20 % instead of -0.28 %. A scratch copy of the
+     summer let its input branch sample x1 under TEST beside the x1 branch, which doubles the
+     ring at comparator 2, and the model with the old terms then ended DONE at G = 59 in every
+     ff_cold sample, with the tt and ss_hot calibrations unchanged. At ss_cold, where the ring
+     is dead, the same change let the noise keep D[2] changing sign more often: sample 5 ended
+     DONE at G = 8 at 2 MHz (696 kHz off) and at G = 58 at 5 MHz (189.5 kHz off), where it had
+     ended DONE at G = 28 and in ERROR. A smaller offset also weakens the only thing that ends
+     a dead ring's trial. The transistor ring hardly
+     moved (``testmode_10mhz`` at ff_cold: 9.9836 MHz, radius 0.99814), but the extra 100 fF
+     on x1 in test mode moved the block simulations' split of the test-mode ring between c2
+     and g (at ss_hot c2 +0.33 % and the test-mode g -0.3 %, their product unchanged), and the
+     model carries that c2 into normal mode, where the load does not exist, so every normal-mode
+     notch of the model moved by about 0.16 % (16 kHz at 10 MHz). The typical model's 10 MHz
+     target also moved from 818 to 817 half counts, 1.1 counts under 2 f0 1024/fs, outside the
+     model tests' 1-count bound. Not kept. An offset cut that leaves x1's loads alone (larger
+     or auto-zeroed preamplifier inputs on comparator 2) changes the quantizer's thresholds
+     and was not tried.
 
   The window that ring_growth allows, a radius of 0.99883 to 1.00039, is narrower than the
   spread of these corner-dependent terms at the 10 MHz codes (the coupling, the edge charge and
